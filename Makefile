@@ -1,0 +1,72 @@
+# ============================================================================
+# Makefile  Build, fingerprint and test of the isaprint macro
+# ============================================================================
+
+PDK_ROOT  ?= /opt/pdk
+PYTHON    ?= python3
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+STAMP     := build/.python-packages
+
+.PHONY: all deps fingerprint test tables clean
+
+all: build/isaprint_seq.vvp build/isaprint_seq_gates.spice spice/puf_array.spice bench/array_probes.inc
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+deps: $(STAMP)
+
+$(STAMP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+# ----------------------------------------------------------------------------
+# Sequencer
+# ----------------------------------------------------------------------------
+build/isaprint_seq.vvp: rtl/isaprint_seq.sv bench/isaprint_seq_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ bench/isaprint_seq_cosim.sv rtl/isaprint_seq.sv
+
+build/hd_tt.lib: $(KIT_LIB)
+	@mkdir -p build
+	cp $< $@
+
+build/isaprint_seq_gates.v: flow/synth.ys rtl/isaprint_seq.sv build/hd_tt.lib
+	TMPDIR=/tmp yosys -q -l build/synth.log flow/synth.ys
+
+build/isaprint_seq_gates.spice: build/isaprint_seq_gates.v tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< $(KIT_CELLS) $@
+
+# ----------------------------------------------------------------------------
+# Generated netlists
+# ----------------------------------------------------------------------------
+spice/puf_array.spice: tools/make_puf_array.py
+	$(PYTHON) tools/make_puf_array.py $@
+
+bench/array_probes.inc: tools/make_probes.py
+	$(PYTHON) tools/make_probes.py $@
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+fingerprint: all deps
+	$(PYTHON) tools/run_bench.py bench/evaluate.sp --corner tt --seed 1 \
+	    --folder build/runs/fingerprint --post bench/evaluate_post.py
+	@grep -E "^(ramp_us|readout_us) " build/runs/fingerprint/run.log
+
+test: all deps
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
+
+tables: deps
+	$(PYTHON) tools/gmid.py tt 27
+	$(PYTHON) tools/gmid.py ss -40
+
+clean:
+	rm -rf build

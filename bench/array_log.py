@@ -1,0 +1,70 @@
+# ============================================================================
+# array_log.py  Per-cell measures read from an ngspice log
+# ============================================================================
+"""Read per-cell measures (KIND_rRRcCC = volts) from an ngspice log, and the figures
+that several benches print from them."""
+
+import math
+import re
+
+ROWS = COLUMNS = 16
+EARLY_VVDD = 0.4
+MEASURE = re.compile(r"^\s*([a-z]+)_r(\d\d)c(\d\d)\s*=\s*(\S+)", re.M)
+
+
+class LogError(Exception):
+    """The log lacks a measure, or holds one that is not a finite number."""
+
+
+def read_cells(text, kinds):
+    """{kind: 16 x 16 list of volts} for each kind asked for; every cell must be there."""
+    values = {kind: [[None] * COLUMNS for _ in range(ROWS)] for kind in kinds}
+    for kind, row, column, word in MEASURE.findall(text):
+        if kind not in values or int(row) >= ROWS or int(column) >= COLUMNS:
+            continue
+        try:
+            number = float(word)
+        except ValueError:
+            raise LogError(f"{kind}_r{row}c{column} is not a number: {word}") from None
+        if not math.isfinite(number):
+            raise LogError(f"{kind}_r{row}c{column} is not finite")
+        values[kind][int(row)][int(column)] = number
+    missing = [f"{kind}_r{row:02d}c{column:02d}" for kind, grid in values.items()
+               for row in range(ROWS) for column in range(COLUMNS) if grid[row][column] is None]
+    if missing:
+        raise LogError(f"{len(missing)} measures missing, first {missing[0]}")
+    return values
+
+
+def read_value(text, name):
+    """The last value printed as NAME = number."""
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise LogError(f"no {name} in the log")
+    try:
+        number = float(found[-1])
+    except ValueError:
+        raise LogError(f"{name} is not a number: {found[-1]}") from None
+    if not math.isfinite(number):
+        raise LogError(f"{name} is not finite")
+    return number
+
+
+def logic(grid, vdd):
+    """Each cell's volts as a logic value against half the supply."""
+    return [[volts > vdd / 2 for volts in row] for row in grid]
+
+
+def split_rms_mv(grid):
+    """RMS distance of Q from half of VVDD as VVDD passes EARLY_VVDD, in mV."""
+    cells = [volts for row in grid for volts in row]
+    return 1000.0 * math.sqrt(sum((volts - EARLY_VVDD / 2) ** 2 for volts in cells) / len(cells))
+
+
+def ones_pct(states):
+    return 100.0 * sum(map(sum, states)) / (ROWS * COLUMNS)
+
+
+def agreeing(first, second):
+    """How many cells hold the same logic value in both grids."""
+    return sum(a == b for row_a, row_b in zip(first, second) for a, b in zip(row_a, row_b))

@@ -1,0 +1,54 @@
+evaluate: one evaluation of the whole macro at the slowest ramp code
+* ============================================================================
+* evaluate.sp  Whole-circuit evaluation, RTL sequencer, k = 15
+* ============================================================================
+* TRIM drops from 15 to 0 during the ramp, which the registered code must
+* ignore.
+
+.param vdd=1.8
+.include $ROOT/spice/isaprint_core.spice
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+Xcore vdd 0 iref t0 t1 t2 t3 pd clamp preset start fullon
++ a0 a1 a2 a3 wlen purge preb blhold sae
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 isaprint_core
+
+* The core comes before every other device, so its cells draw the same
+* mismatch as in the power-up benches.
+.include $ROOT/bench/host.inc
+.include $ROOT/bench/host_drivers.inc
+.include $ROOT/bench/sequencer_rtl.inc
+.include $ROOT/bench/array_probes.inc
+
+* ----------------------------------------------------------------------------
+* Host stimulus
+* ----------------------------------------------------------------------------
+.include $ROOT/bench/evaluation_timing.inc
+.include $ROOT/bench/stimulus.inc
+
+.tran 1n 9.8u
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+.meas tran t_enable  when v(en_pin)=0.8 rise=1
+.meas tran t_done    when v(done)=0.8 rise=1
+.meas tran readout_us param='(t_done-t_enable)*1e6'
+.meas tran vdd_v param='vdd'
+
+.meas tran t_vvdd10  when v(xcore.vvdd)='0.1*vdd' rise=1
+.meas tran t_vvdd90  when v(xcore.vvdd)='0.9*vdd' rise=1
+.meas tran ramp_us   param='(t_vvdd90-t_vvdd10)/0.8*1e6'
+
+.meas tran vvdd_fullon find v(xcore.vvdd) when v(fullon)=0.8 rise=1
+.meas tran vvdd_fullon_pct param='vvdd_fullon/vdd*100'
+
+* VVDD through ARM, RAMP, the read and the return to OFF
+.meas tran vvdd_min min v(xcore.vvdd) from=1.3u to=9.8u
+.meas tran vvdd_max max v(xcore.vvdd) from=1.3u to=9.8u
+.meas tran vvdd_low_margin_mv  param='(vvdd_min+0.1)*1000'
+.meas tran vvdd_high_margin_mv param='(vdd+0.1-vvdd_max)*1000'
+
+.end

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# ============================================================================
+# evaluate_post.py  Array figures from the evaluate bench's log
+# ============================================================================
+"""Print the array figures of one evaluation and its fingerprint.
+
+A cell's state is its Q node at the start of the read, a read bit is DOUT of its
+column as VALID falls for its row, and the split is Q as VVDD first passes 0.4 V.
+
+    python3 bench/evaluate_post.py [RUN_FOLDER or LOG]   (default $SIGNOFF_DIR)
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from array_log import COLUMNS, LogError, agreeing, logic, ones_pct, read_cells, read_value, split_rms_mv
+
+
+def figures(text):
+    """({figure: number}, [16 row words, bit c = column c]) from the log's text."""
+    vdd = read_value(text, "vdd_v")
+    values = read_cells(text, ("state", "split", "bit"))
+    states, bits = logic(values["state"], vdd), logic(values["bit"], vdd)
+    numbers = {"bits_correct": agreeing(states, bits), "ones_pct": ones_pct(states),
+               "split_rms_mv": split_rms_mv(values["split"])}
+    words = [sum(1 << column for column in range(COLUMNS) if row[column]) for row in bits]
+    return numbers, words
+
+
+def main(argv):
+    place = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    path = place / "run.log" if place.is_dir() else place
+    try:
+        numbers, words = figures(path.read_text(errors="replace"))
+    except (OSError, LogError) as error:
+        print(f"evaluate_post: {path}: {error}", file=sys.stderr)
+        return 1
+    for row, word in enumerate(words):
+        print(f"fingerprint row {row:2d}: {word:04X}")
+    for name, number in numbers.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
