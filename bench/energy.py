@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 AFTER = 1e-6
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-SAVED = "v(en_pin) v(done) v(fullon) v(xcore.vvdd) v(xcore.preb) v(valid)"
+SAVED = "v(en_pin) v(done) v(fullon) v(xcore.vvdd) v(preb) v(valid)"
 
 
 class SimulationError(Exception):

@@ -28,7 +28,7 @@ Xcore vdd 0 iref t0 t1 t2 t3 pd clamp preset start fullon
 .include $ROOT/bench/evaluation_timing.inc
 .include $ROOT/bench/stimulus.inc
 
-.tran 1n 9.8u
+.tran 10n 9.8u
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -49,6 +49,10 @@ Xcore vdd 0 iref t0 t1 t2 t3 pd clamp preset start fullon
 .meas tran vvdd_min min v(xcore.vvdd) from=1.3u to=9.8u
 .meas tran vvdd_max max v(xcore.vvdd) from=1.3u to=9.8u
 .meas tran vvdd_low_margin_mv  param='(vvdd_min+0.1)*1000'
+
+* VVDD held at VSS through ARM, before START (ARM ends 7 cycles after EN)
+.meas tran vvdd_arm max v(xcore.vvdd) from=1.3u to=1.6u
+.meas tran vvdd_arm_margin_mv param='100-vvdd_arm*1000'
 .meas tran vvdd_high_margin_mv param='(vdd+0.1-vvdd_max)*1000'
 
 .end

@@ -137,9 +137,11 @@ XFULL4L  F4   VDD    VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=8 ad=0.9744 as=0.9
 * ----------------------------------------------------------------------------
 * VVDD clamp
 * ----------------------------------------------------------------------------
-* Deliberately near 0.45 mA and not stronger. At the OFF entry the header is
-* still fully on, so the clamp current flows from VDD until the pull-ups
-* have turned the gates off, and a larger clamp only costs energy.
-XCLAMP   VVDD CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About 3 mA. It must hold VVDD within 0.1 V of VSS against the fast edges
+* at the start of ARM, where the word lines fall and the preset pulls VG
+* down through 2.2 pF: 0.45 mA let VVDD reach -104 mV in the whole circuit.
+* At OFF entry it fights the fully-on header for the few tens of
+* nanoseconds the gate pull-ups need, about 0.2 nJ.
+XCLAMP   VVDD CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends header

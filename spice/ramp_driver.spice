@@ -32,11 +32,6 @@ XREPLICA  REP   REP     VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 a
 XSHIFT    SHIFT SHIFT   REP REP sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Minimum NMOS, it only passes 1 uA.
 XSTEERP   SHIFT PRESET  IRAMP VSS sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The chain stays on IRAMP during START as a catch. It needs 1.4 V across it
-* for 1 uA and sees only VDD less the plateau, so it is idle while VG ramps,
-* but when VG falls to VSS at the end of a short ramp it holds IRAMP near
-* 0.4 V and keeps the ramp bias mirror in saturation.
-XSTEERC   SHIFT START   IRAMP VSS sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Preset of VG

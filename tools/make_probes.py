@@ -28,7 +28,7 @@ def probes():
         f"* split_: Q when VVDD first rises through {EARLY_VVDD} V",
         "* bit_: DOUT of the cell's column as VALID falls for its row",
         "",
-        f".save v({CORE}.vvdd) v({CORE}.preb) v(valid) v(done) v(en_pin) v(fullon)",
+        f".save v({CORE}.vvdd) v(preb) v(valid) v(done) v(en_pin) v(fullon)",
         ".save " + " ".join(f"v(dout{column})" for column in range(COLUMNS)),
     ]
     for row in range(ROWS):
@@ -38,7 +38,7 @@ def probes():
         lines.append(f"* row {row}")
         for column in range(COLUMNS):
             name = f"r{row:02d}c{column:02d}"
-            lines.append(f".meas tran state_{name} find v({cell(row, column)}) when v({CORE}.preb)={THRESHOLD} fall=1")
+            lines.append(f".meas tran state_{name} find v({cell(row, column)}) when v(preb)={THRESHOLD} fall=1")
             lines.append(f".meas tran split_{name} find v({cell(row, column)}) when v({CORE}.vvdd)={EARLY_VVDD} rise=1")
             lines.append(f".meas tran bit_{name} find v(dout{column}) when v(valid)={THRESHOLD} fall={row + 1}")
     return "\n".join(lines) + "\n"

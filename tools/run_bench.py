@@ -35,10 +35,22 @@ def models(process, passives, seed):
     return lines
 
 
+def inlined(path):
+    """The file's lines with $ROOT set and the project's own includes read in, as sign-off reads a deck."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).is_relative_to(ROOT):
+            lines += inlined(Path(words[1]))
+        else:
+            lines.append(line)
+    return lines
+
+
 def deck(bench, corner, seed, extra):
     process, vdd, temp, passives = CORNERS[corner]
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    body = (ROOT / bench).read_text().replace("$ROOT", str(ROOT)).split("\n")
+    body = inlined(ROOT / bench)
     lines = [f"* {bench} at {corner}, seed {seed}", *models(process, passives, seed),
              f".option seed={seed or 1}", f".temp {temp}",
              f".include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]

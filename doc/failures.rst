@@ -1,0 +1,77 @@
+=========================
+isaprint design failures
+=========================
+
+1 Failures and fixes
+====================
+
+Each failure met while the first cut was built is listed below with its cause
+and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first d_cosim run of the sequencer never got past the operating
+       point.
+     - Icarus under d_cosim hangs on a port wider than 32 bits, and the
+       output vector had 40.
+     - The d_cosim wrapper splits the outputs into a control port (18 bits)
+       and a pin port (22 bits). d_cosim joins ports in order, each most
+       significant bit first, which a two-port probe confirmed.
+   * - The first whole-circuit run left VVDD at 37 mV and never raised DONE.
+     - The hand runner replaced $ROOT in the top deck only, so the
+       sequencer's .vvp path in an included file was never found and the
+       sequencer had no ports.
+     - tools/run_bench.py reads the project's includes in with $ROOT set, as
+       sign-off does.
+   * - Trim sources failed with "Cannot compute substitute".
+     - ngspice expressions have no mod().
+     - The bits of the code use floor arithmetic.
+   * - VVDD reached -104 mV at the start of ARM in the whole circuit (k = 15,
+       tt, seed 1), against VSS - 0.1 V.
+     - The clamp (0.45 mA) was too slow for the edges at the start of ARM.
+       Alone, the preset pulled VVDD to -48 mV, and the falling word lines
+       added 13 mV in a power-up probe of the array and ramp blocks.
+     - The clamp is 6 um at minimum length (about 3 mA). The same probe
+       then gave -23 mV.
+   * - The cell states at the start of the read were not measured.
+     - The probes named v(xcore.preb), but PREB is a port of the core and
+       its node is preb at the top level.
+     - tools/make_probes.py measures at v(preb).
+   * - The sense amplifier with a 2/0.15 tail gave wrong decisions below
+       38 mV in repeated decisions.
+     - Not pinned down; single decisions from a fresh start were right.
+     - A weak 0.42/1 tail (about 50 uA).
+   * - The sense amplifier's NAND latch held D at 0 through a +/-40 mV scan.
+     - The latch loaded the StrongARM outputs unequally, by the stored bit.
+     - A skewed inverter buffers each StrongARM output before a NOR latch.
+   * - The ramp bias took 205 to 228 ns to wake, against 200 ns.
+     - Large mirror devices kicked charge into the slow IREF node when PD
+       fell.
+     - Smaller output and copy devices: 148 ns at tt, 160 ns at ss_cold.
+   * - The preset could not bring the header gates to the replica level in
+       ARM.
+     - 1 uA alone needs about 2 us for 2.2 pF of gates.
+     - A follower, limited to 50 uA, pulls VG down until it sinks a 1 uA
+       copy of the replica current.
+   * - IRAMP fell below 0.3 V for 97 ns at the end of the k = 0 ramp.
+     - VG reached VSS and pulled the mirror output with it.
+     - The replica chain stays on IRAMP during START and catches it near
+       0.4 V.
+   * - Unused header gates falling at FULLON coupled VVDD down to 0.16 V at
+       k = 0, and a limiter on the switch's far side kicked VVDD 0.13 V above
+       VDD.
+     - A fast gate fall through the Miller capacitors before the segments
+       conduct, and channel charge of the limiter.
+     - An 8 um long limiter sets about 6 uA per unit, with the switch on the
+       gate side.
+   * - The ramp loop bench without mismatch read a loop gain of about 2 at
+       k = 15.
+     - Without mismatch the operating point leaves the array's cells at
+       their metastable point, where they load VVDD resistively.
+     - Stated in the bench. The loop gain is lower than with resolved cells,
+       and the margin is read at every unity crossing.
