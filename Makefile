@@ -10,7 +10,8 @@ STAMP     := build/.python-packages
 
 .PHONY: all deps fingerprint test tables clean
 
-all: build/isaprint_seq.vvp build/isaprint_seq_gates.spice spice/puf_array.spice bench/array_probes.inc
+all: build/isaprint_seq.vvp build/isaprint_seq_gates.spice spice/puf_array.spice bench/array_probes.inc \
+     bench/header_split.inc
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -47,6 +48,9 @@ spice/puf_array.spice: tools/make_puf_array.py
 
 bench/array_probes.inc: tools/make_probes.py
 	$(PYTHON) tools/make_probes.py $@
+
+bench/header_split.inc: tools/make_header_split.py spice/header.spice
+	$(PYTHON) tools/make_header_split.py $@
 
 # ----------------------------------------------------------------------------
 # Runs

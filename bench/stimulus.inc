@@ -5,7 +5,7 @@
 * cycles before CLK stops low), code (TRIM when EN rises) and, from t_recode
 * on, recode.
 
-Vclk   clk_src   0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n 0 {pulses})
+Vclk   clk_src   0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n {pulses})
 Vrst   rst_src   0 pwl(0 0 0.2u 0 0.2002u {vdd})
 Ven    en_src    0 pwl(0 0 {en_rise} 0 {en_rise+0.2n} {vdd} {en_fall} {vdd} {en_fall+0.2n} 0)
 Vtrim0 trim0_src 0 pwl(0 {vdd*(code-2*floor(code/2))} {t_recode} {vdd*(code-2*floor(code/2))} {t_recode+0.2n} {vdd*(recode-2*floor(recode/2))})

@@ -75,3 +75,22 @@ and its fix.
        their metastable point, where they load VVDD resistively.
      - Stated in the bench. The loop gain is lower than with resolved cells,
        and the margin is read at every unity crossing.
+   * - With the catch of the entry above, ramp_time_fastest read 0.353 to
+       0.368 us at ff_hot and 0.320 to 0.387 us at fs_hot, against at most
+       0.3 us.
+     - The catch device took part of I_R away from VG during START at the
+       hot corners, so VG fell more slowly.
+     - The catch device is removed: IRAMP now leaves its compliance only
+       once VG has reached VSS, after VVDD is up. The same command
+       (signoff sim signoff/isaprint.toml ramp --corner
+       tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2, seed 1) then gave
+       0.245 to 0.298 us, worst at fs_hot.
+   * - The power-down bench read 11.4 uA at tt, and the sequencer alone
+       through the same steps 11.2 uA.
+     - The host clock kept running after EN fell. The clock source gave
+       its pulse count as the ninth PULSE value, where ngspice reads the
+       eighth, so the count of 0 meant no end. A DC solution of the
+       sequencer's cells with EN low gave 2.8 nA at tt.
+     - The count is the eighth value. In a 1 us deck of one source, a
+       count of 4 in the eighth place stopped the pulses; after a 0 there,
+       they ran on.

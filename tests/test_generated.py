@@ -4,6 +4,7 @@
 import re
 from pathlib import Path
 
+import make_header_split
 import make_probes
 import make_puf_array
 
@@ -16,6 +17,17 @@ def test_array_file_is_current():
 
 def test_probe_file_is_current():
     assert (ROOT / "bench" / "array_probes.inc").read_text() == make_probes.probes()
+
+
+def test_header_split_file_is_current():
+    header = (ROOT / "spice" / "header.spice").read_text()
+    assert (ROOT / "bench" / "header_split.inc").read_text() == make_header_split.generate(header)
+
+
+def test_header_split_moves_one_gate_at_k0_and_every_gate_at_k15():
+    header = (ROOT / "spice" / "header.spice").read_text()
+    assert sum("VG_GATE" in line for line in make_header_split.split(header, 0)[1:]) == 1
+    assert sum("VG_GATE" in line for line in make_header_split.split(header, 15)[1:]) == 16
 
 
 def test_array_has_every_cell_once_in_row_major_order():
