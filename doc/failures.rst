@@ -94,3 +94,16 @@ and its fix.
      - The count is the eighth value. In a 1 us deck of one source, a
        count of 4 in the eighth place stopped the pulses; after a 0 there,
        they ran on.
+   * - vvdd_above_vss read -25.6 and -16.3 mV at ss_cold (signoff sim
+       signoff/isaprint.toml evaluate --corner ss_cold --samples 2, seed 1):
+       VVDD reached -122 mV about 57 ns after START at k = 15.
+     - The replica chain stacked the replica unit (0.98 V at 1 uA,
+       ss_cold), a PMOS level shift (0.86 V) and IRAMP into 1.62 V. IRAMP
+       sat at 4 mV in PRESET, so the replica was starved and VG was preset
+       0.24 V above the replica level, and at START IRAMP took its charge
+       from the gates while the clamp had let VVDD go.
+     - The level shift is gone. IRAMP sinks straight from the replica in
+       PRESET (0.64 V at ss_cold), and a comparator of VG against the
+       replica, with a copy of the replica current as its tail, drives the
+       pull-down. In a k = 15 power-up deck of the array and ramp blocks at
+       ss_cold (seed 1) the lowest VVDD went from -122 to -4 mV.
