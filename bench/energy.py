@@ -16,6 +16,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from run_bench import inlined_text  # noqa: E402  (the project's own tools folder)
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 AFTER = 1e-6
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -59,8 +61,10 @@ def simulate(folder, name, header, netlist, body, window):
                       body, *corner,
                       f".meas tran supply_charge integ i(vdd) from={window[0]:.4g} to={window[1]:.4g}",
                       ".meas tran vdd_v param='vdd'", ".end", ""])
+    # The project's includes are read in with $ROOT set, as for the other
+    # benches, so the d_cosim path in sequencer_rtl.inc names the real file.
     path = folder / f"{name}.sp"
-    path.write_text(text)
+    path.write_text("\n".join(inlined_text(text)))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, ROOT=str(ROOT)))
     log = done.stdout + done.stderr

@@ -37,8 +37,13 @@ def models(process, passives, seed):
 
 def inlined(path):
     """The file's lines with $ROOT set and the project's own includes read in, as sign-off reads a deck."""
+    return inlined_text(path.read_text())
+
+
+def inlined_text(text):
+    """The lines of a deck's text with $ROOT set and the project's own includes read in."""
     lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
+    for line in text.replace("$ROOT", str(ROOT)).split("\n"):
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).is_relative_to(ROOT):
             lines += inlined(Path(words[1]))
