@@ -34,7 +34,61 @@ while PD is already low.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from `signoff sim signoff/isaprint.toml BENCH --corner
+CORNER --samples 2` on the schematic netlists, one command per bench and
+corner, run on 2026-12-23 at the commit that brought this table. Sample n
+runs with mismatch seed n, so each cell is the worse of seeds 1 and 2. The
+row powerdown_current and ramp_loop_stability run without samples; their
+figure is the run at the row's corner. A full `signoff run` is what CI makes.
+
+| Row (bench.figure)                     | Limit          | tt      | ss_cold | ff_hot  | sf_cold | fs_hot  |
+|----------------------------------------|----------------|---------|---------|---------|---------|---------|
+| function_typical, function_every_corner (evaluate.bits_correct) | 256 bits | 256 | 256 | 256 | 256 | 256 |
+| ones_fraction (evaluate.ones_pct, %)   | 35 to 65       | 43.8    | 44.1    | 44.1    | 43.8    | 45.7    |
+| readout_time (evaluate.readout_us)     | at most 8 us   | 7.075   | 7.075   | 7.075   | 7.075   | 7.075   |
+| ramp_time_slowest (evaluate.ramp_us)   | 3.2 to 4.8 us  | 3.86    | 4.12    | 3.62    | 3.59    | 4.23    |
+| ramp_time_fastest (ramp.ramp_us)       | 0.2 to 0.3 us  | 0.227   | 0.271   | 0.278   | 0.227   | 0.294   |
+| keep_typical (stability.keep_pct, %)   | at least 85    | 100     | 98.0    | 96.9    | 92.2    | 89.5    |
+| powerdown_current (powerdown.idd_na)   | at most 500 nA | 4.7 (not the row's corner) | | 37.0 | | |
+| energy (energy.energy_nj)              | at most 5 nJ   | 0.626   |         |         |         |         |
+| ramp_loop_stability (ramp_loop.phase_margin_deg) | at least 45 | 121.7 | | | | |
+| vvdd_at_fullon (evaluate.vvdd_fullon_pct, %) | at least 70 | 99.89 | 99.98 | 99.85 | 99.97 | 99.97 |
+| vvdd_above_vss (evaluate.vvdd_low_margin_mv) | at least 0 | 63.4 | 75.4 | 51.5 | 73.9 | 62.5 |
+| vvdd_held_in_arm (evaluate.vvdd_arm_margin_mv) | at least 0 | 92.4 | 94.0 | 84.5 | 93.7 | 87.6 |
+| vvdd_below_vdd (evaluate.vvdd_high_margin_mv) | at least 0 | 98.4 | 99.0 | 97.8 | 98.8 | 98.7 |
+
+Runs made with the earlier ramp driver, whose preset used a level shift:
+powerdown at tt and ff_hot, and evaluate at ss_cold in its first form, which
+missed vvdd_above_vss (design failures, the entry on the replica chain). The
+driver adds 0.06 nA to a DC solution of the blocks in power-down at ff_hot
+(seed 1), and the power-down figures above were not run again with it.
+
+The rows of the model, the logic benches, the sequencer's flow and the
+layout are not built; signoff/pending lists them with their reasons. The
+array is the schematic one, not an extracted layout.
+
+At k = 15 VVDD steps by about 0.24 V (tt) to 0.30 V (ff_hot) within 20 ns
+of START before the Miller ramp takes over: the preset puts every unit at
+the replica's current, 16 times what the ramp needs. In a power-up deck of
+the array and ramp blocks (seed 1) the earlier preset, with a level shift
+under the replica, gave 0.19 V and 0.29 V there. No row limits this step yet.
+
+The evaluate run at tt with seed 1 read the rows below. `make fingerprint`
+makes this evaluation through the hand runner; its rows were not compared
+with these.
+
+```
+row  0: 2B7E   row  4: 55AF   row  8: 224D   row 12: F06A
+row  1: 28F2   row  5: 0B81   row  9: 510F   row 13: 2AF7
+row  2: C521   row  6: F6F0   row 10: FB4D   row 14: EB5A
+row  3: 4233   row  7: 9424   row 11: 293A   row 15: 0DBA
+```
+
+Measured time of one run of each bench on this machine, with up to 8 runs
+at once: evaluate 13 to 19 min, powerdown 25 to 31 min, energy 30 to 36 min
+(two simulations one after the other), stability about 4 min (two
+simulations), ramp about 1 min and ramp_loop about 4 min. The minutes set
+in signoff/isaprint.toml are 40, 60, 60, 20, 10 and 10.
 
 ## 3 Sign-off
 
