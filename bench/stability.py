@@ -17,6 +17,9 @@ from pathlib import Path
 from array_log import COLUMNS, ROWS, LogError, agreeing, logic, ones_pct, read_cells, read_value, split_rms_mv
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from run_bench import inlined  # noqa: E402  (the project's own tools folder)
+
 CODE = 15
 T_ARM, T_START = 0.5e-6, 0.7e-6
 CYCLE = 50e-9
@@ -35,7 +38,7 @@ def deck(header, netlist):
              f".include {netlist}",
              f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk'))}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
              f".param code={CODE} t_arm={T_ARM} t_start={T_START} t_full={t_full}",
-             (ROOT / "bench" / "powerup.inc").read_text().replace("$ROOT", str(ROOT)),
+             *inlined(ROOT / "bench" / "powerup.inc"),
              ".save v(vvdd) " + " ".join(f"v(xarray.xr{r:02d}c{c:02d}.q)" for r, c in cells),
              f".tran 1n {t_full + 150e-9:.4g}",
              *[line for line in header.split("\n") if line.lower().startswith(".param")],
