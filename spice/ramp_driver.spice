@@ -42,8 +42,9 @@ XSTEERP   REP   PRESET  IRAMP VSS sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1
 * Tail: a copy of the replica current, 1 uA in PRESET and next to nothing
 * otherwise, since REP then floats up towards VDD.
 XCOPY     TAIL  REP     VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* lvt pair: VSG about 0.5 V at 0.5 uA (ss_cold), so the tail keeps 0.4 V
-* above REP + VSG for the copy. L = 0.5 um for the match.
+* lvt pair, so the tail sits near REP + 0.5 V at ss_cold (a 4/0.35 lvt
+* diode read 0.52 V at 1 uA there) and the copy keeps about 0.45 V of the
+* 1.62 V supply. L = 0.5 um for the match.
 XINR      OUT   REP     TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XING      MIR   VG      TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Mirror load: OUT rises once VG is above REP and the VG side carries less
