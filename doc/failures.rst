@@ -6,7 +6,9 @@ isaprint design failures
 ====================
 
 Each failure met while the first cut was built is listed below with its cause
-and its fix.
+and its fix. The entries before the one on the IRAMP catch device come from
+hand runs of an earlier session, whose commands and seeds were not recorded
+with them except where an entry names them; the later entries name theirs.
 
 .. list-table::
    :header-rows: 1
@@ -85,12 +87,16 @@ and its fix.
        (signoff sim signoff/isaprint.toml ramp --corner
        tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2, seed 1) then gave
        0.245 to 0.298 us, worst at fs_hot.
-   * - The power-down bench read 11.4 uA at tt, and the sequencer alone
-       through the same steps 11.2 uA.
+   * - The power-down bench read 11.4 uA at tt (python3 tools/run_bench.py
+       bench/powerdown.sp --corner tt --seed 1), and the sequencer alone
+       through the same steps 11.2 uA (a deck of bench/sequencer_alone.inc
+       with the power-down timing, by the same runner at tt, seed 1; not
+       committed).
      - The host clock kept running after EN fell. The clock source gave
        its pulse count as the ninth PULSE value, where ngspice reads the
        eighth, so the count of 0 meant no end. A DC solution of the
-       sequencer's cells with EN low gave 2.8 nA at tt.
+       sequencer's cells with EN low gave 2.8 nA at tt (same runner, seed
+       1; the deck is not committed).
      - The count is the eighth value. In a 1 us deck of one source, a
        count of 4 in the eighth place stopped the pulses; after a 0 there,
        they ran on.
@@ -105,5 +111,7 @@ and its fix.
      - The level shift is gone. IRAMP sinks straight from the replica in
        PRESET (0.64 V at ss_cold), and a comparator of VG against the
        replica, with a copy of the replica current as its tail, drives the
-       pull-down. In a k = 15 power-up deck of the array and ramp blocks at
-       ss_cold (seed 1) the lowest VVDD went from -122 to -4 mV.
+       pull-down. In a copy of bench/ramp.sp set to k = 15, run by
+       python3 tools/run_bench.py at ss_cold, seed 1 (not committed), the
+       lowest VVDD went from -122 to -4 mV. The evaluate command above then
+       gave +75.4 and +75.6 mV.

@@ -59,9 +59,13 @@ figure is the run at the row's corner. A full `signoff run` is what CI makes.
 
 Runs made with the earlier ramp driver, whose preset used a level shift:
 powerdown at tt and ff_hot, and evaluate at ss_cold in its first form, which
-missed vvdd_above_vss (design failures, the entry on the replica chain). The
-driver adds 0.06 nA to a DC solution of the blocks in power-down at ff_hot
-(seed 1), and the power-down figures above were not run again with it.
+missed vvdd_above_vss (design failures, the entry on the replica chain).
+With the present driver, the `signoff run` of CI (`.ci/run` in a clean
+clone of commit 36eb551) read powerdown_current 37.0 nA at ff_hot; the tt
+figure was not run again. The power-down figure comes from the transistor
+models at 85 C, as the row says. The kit's Liberty at ff_100C_1v95 puts the
+sequencer's cells alone near 1.2 uA (design review of the plan, finding
+R13); that figure is the plan's and was not run here.
 
 The rows of the model, the logic benches, the sequencer's flow and the
 layout are not built; signoff/pending lists them with their reasons. The
@@ -69,9 +73,11 @@ array is the schematic one, not an extracted layout.
 
 At k = 15 VVDD steps by about 0.24 V (tt) to 0.30 V (ff_hot) within 20 ns
 of START before the Miller ramp takes over: the preset puts every unit at
-the replica's current, 16 times what the ramp needs. In a power-up deck of
-the array and ramp blocks (seed 1) the earlier preset, with a level shift
-under the replica, gave 0.19 V and 0.29 V there. No row limits this step yet.
+the replica's current, 16 times what the ramp needs. These figures, and
+0.19 V and 0.29 V for the earlier preset with a level shift under the
+replica, come from a copy of bench/ramp.sp set to k = 15 and run by
+`python3 tools/run_bench.py` at tt and ff_hot, seed 1; that copy is not
+committed. No row limits this step yet.
 
 The evaluate run at tt with seed 1 read the rows below. `make fingerprint`
 makes this evaluation through the hand runner; its rows were not compared
