@@ -61,6 +61,19 @@ def split_rms_mv(grid):
     return 1000.0 * math.sqrt(sum((volts - EARLY_VVDD / 2) ** 2 for volts in cells) / len(cells))
 
 
+def split_slope_ratio(part, volts, t_vvdd10, t_vvdd90, vdd):
+    """Mean VVDD slope between the first and the median cell to part, over the
+    10 to 90 % slope of the same ramp. part and volts are 16 x 16 grids of each
+    cell's parting time and of VVDD at that time."""
+    cells = sorted(zip((t for row in part for t in row), (v for row in volts for v in row)))
+    (t_first, v_first), (t_median, v_median) = cells[0], cells[len(cells) // 2 - 1]
+    if t_median <= t_first:
+        raise LogError("the first and the median cell part at the same time")
+    if t_vvdd90 <= t_vvdd10:
+        raise LogError("VVDD reaches 90 % before 10 %")
+    return ((v_median - v_first) / (t_median - t_first)) / (0.8 * vdd / (t_vvdd90 - t_vvdd10))
+
+
 def ones_pct(states):
     return 100.0 * sum(map(sum, states)) / (ROWS * COLUMNS)
 

@@ -3,8 +3,10 @@ powerdown: supply current with EN low and CLK stopped after one evaluation
 * powerdown.sp  Power-down current after one evaluation
 * ============================================================================
 * The sequencer is its mapped netlist of kit cells at transistor level. CLK
-* stops low on the edge where EN falls, and IREF stays fed. The evaluation
-* runs at k = 0 to keep the deck short.
+* stops low on the edge where EN falls, and IREF stays fed. To keep the deck
+* short the evaluation runs at k = 0 and EN falls after the fourth row is
+* read, once every block has been through its active states and every sense
+* latch holds a bit.
 
 .param vdd=1.8
 .include $ROOT/spice/isaprint_core.spice
@@ -52,21 +54,20 @@ Cdo15  dout15 0 5f
 * ----------------------------------------------------------------------------
 * Host stimulus
 * ----------------------------------------------------------------------------
-* EN falls at 5.0 us, the falling edge of the 100th clock, and CLK stays low.
-.param en_rise=1.3u en_fall=5.0u pulses=100
+* EN falls at 3.0 us, the falling edge of the 60th clock, and CLK stays low.
+.param en_rise=1.3u en_fall=3.0u pulses=60
 .param code=0 recode=0 t_recode=3u
 .include $ROOT/bench/stimulus.inc
 .include $ROOT/bench/host_drivers.inc
 
 .save vdd#branch v(done) v(en_pin) v(pd) v(xcore.vvdd)
-.tran 1n 7u
+.tran 10n 4.5u
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-.meas tran t_done when v(done)=0.8 rise=1
-.meas tran iavg avg i(vdd) from=6u to=7u
+.meas tran iavg avg i(vdd) from=4u to=4.5u
 .meas tran idd_na param='-iavg*1e9'
-.meas tran vvdd_off_mv find v(xcore.vvdd) at=7u
+.meas tran vvdd_off_mv find v(xcore.vvdd) at=4.5u
 
 .end

@@ -5,8 +5,11 @@
 """Power the array up at k = 15 at the corner and at tt with the same mismatch seed,
 and print the share of cells that keep their tt value (keep_pct).
 
-The corner run uses $SIGNOFF_HEADER; the tt reference is simulated here with the
-kit's tt mismatch section and the same seed. Both read $SIGNOFF_NETLIST.
+The corner run also gives the slope of VVDD where the cells part against the
+ramp's own slope and the preset of VG at the end of ARM, and a third run at k = 7
+gives T_7 / T_15. The corner runs use $SIGNOFF_HEADER; the tt reference is
+simulated here with the kit's tt mismatch section and the same seed. All read
+$SIGNOFF_NETLIST.
 """
 
 import os
@@ -14,15 +17,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-from array_log import COLUMNS, ROWS, LogError, agreeing, logic, ones_pct, read_cells, read_value, split_rms_mv
+from array_log import (COLUMNS, ROWS, LogError, agreeing, logic, ones_pct, read_cells, read_value, split_rms_mv,
+                       split_slope_ratio)
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from run_bench import inlined  # noqa: E402  (the project's own tools folder)
 
-CODE = 15
+CODE, MIDDLE = 15, 7
 T_ARM, T_START = 0.5e-6, 0.7e-6
 CYCLE = 50e-9
+PRESET_WINDOW = 30e-9
 
 
 def reference_header(seed):
@@ -31,26 +36,42 @@ def reference_header(seed):
             f".option seed={seed}\n.temp 27\n.param vdd=1.8\n")
 
 
-def deck(header, netlist):
-    t_full = T_START + (5 * (CODE + 1) + 4) * CYCLE
+def deck(header, netlist, code=CODE):
+    """The power-up deck at the code. At CODE it measures every cell and the
+    preset; at another code only the ramp."""
+    t_full = T_START + (5 * (code + 1) + 4) * CYCLE
+    t_preset = T_START - 2e-9
     cells = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
-    lines = [f"* stability power-up at k = {CODE}", header.rstrip(),
+    lines = [f"* stability power-up at k = {code}", header.rstrip(),
              f".include {netlist}",
              f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk'))}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-             f".param code={CODE} t_arm={T_ARM} t_start={T_START} t_full={t_full}",
-             *inlined(ROOT / "bench" / "powerup.inc"),
-             ".save v(vvdd) " + " ".join(f"v(xarray.xr{r:02d}c{c:02d}.q)" for r, c in cells),
-             f".tran 1n {t_full + 150e-9:.4g}",
-             *[line for line in header.split("\n") if line.lower().startswith(".param")],
-             ".meas tran vdd_v param='vdd'"]
+             f".param code={code} t_arm={T_ARM} t_start={T_START} t_full={t_full}",
+             *[line for part in ("powerup", "host", "ramp_controls") for line in inlined(ROOT / "bench" / f"{part}.inc")]]
+    if code == CODE:
+        lines += [*inlined(ROOT / "bench" / "split_probes.inc"),
+                  ".save v(vg) v(target) " + " ".join(f"v(xarray.xr{r:02d}c{c:02d}_q)" for r, c in cells)]
+    else:
+        lines.append(".save v(vvdd)")
+    lines += [f".tran 1n {t_full + 150e-9:.4g}",
+              *[line for line in header.split("\n") if line.lower().startswith(".param")],
+              ".meas tran vdd_v param='vdd'",
+              ".meas tran t_vvdd10 when v(vvdd)='0.1*vdd' rise=1",
+              ".meas tran t_vvdd90 when v(vvdd)='0.9*vdd' rise=1"]
+    if code != CODE:
+        return "\n".join(lines + [".end", ""])
+    lines += [f".meas tran vg_arm find v(vg) at={t_preset:.4g}",
+              f".meas tran target_arm find v(target) at={t_preset:.4g}",
+              f".meas tran vg_late_max max v(vg) from={t_preset - PRESET_WINDOW:.4g} to={t_preset:.4g}",
+              f".meas tran vg_late_min min v(vg) from={t_preset - PRESET_WINDOW:.4g} to={t_preset:.4g}"]
     for row, column in cells:
-        node = f"v(xarray.xr{row:02d}c{column:02d}.q)"
+        node = f"v(xarray.xr{row:02d}c{column:02d}_q)"
         lines.append(f".meas tran state_r{row:02d}c{column:02d} find {node} at={t_full + 100e-9:.4g}")
         lines.append(f".meas tran split_r{row:02d}c{column:02d} find {node} when v(vvdd)=0.4 rise=1")
     return "\n".join(lines + [".end", ""])
 
 
 def simulate(folder, name, text):
+    """The run's log, after checking that ngspice ran clean."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
@@ -60,9 +81,37 @@ def simulate(folder, name, text):
     errors = [line for line in log.split("\n") if line.lstrip().lower().startswith("error")]
     if done.returncode or errors:
         raise LogError(f"ngspice failed on {name}: {(errors or ['exit code %d' % done.returncode])[0]}")
-    vdd = read_value(log, "vdd_v")
-    values = read_cells(log, ("state", "split"))
-    return logic(values["state"], vdd), values["split"]
+    return log
+
+
+def states(log):
+    return logic(read_cells(log, ("state",))["state"], read_value(log, "vdd_v"))
+
+
+def ramp_us(log):
+    return (read_value(log, "t_vvdd90") - read_value(log, "t_vvdd10")) / 0.8 * 1e6
+
+
+def figures(corner, typical, middle):
+    """Every figure of the bench from the logs of its three runs."""
+    vdd = read_value(corner, "vdd_v")
+    cells = read_cells(corner, ("split", "part", "vpart"))
+    kept, slowest = states(corner), ramp_us(corner)
+    volts = sorted(v for row in cells["vpart"] for v in row)
+    return {
+        "keep_pct": 100.0 * agreeing(kept, states(typical)) / (ROWS * COLUMNS),
+        "ones_pct": ones_pct(kept),
+        "split_rms_mv": split_rms_mv(cells["split"]),
+        "slope_ratio": split_slope_ratio(cells["part"], cells["vpart"], read_value(corner, "t_vvdd10"),
+                                         read_value(corner, "t_vvdd90"), vdd),
+        "split_first_v": volts[0],
+        "split_median_v": volts[len(volts) // 2 - 1],
+        "preset_error_mv": 1000.0 * (read_value(corner, "vg_arm") - read_value(corner, "target_arm")),
+        "preset_drift_mv": 1000.0 * (read_value(corner, "vg_late_max") - read_value(corner, "vg_late_min")),
+        "ramp_us": slowest,
+        "ramp_middle_us": ramp_us(middle),
+        "t7_over_t15": ramp_us(middle) / slowest,
+    }
 
 
 def main():
@@ -71,14 +120,15 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        corner, split = simulate(folder, "corner", deck(header, netlist))
-        typical, _ = simulate(folder, "typical", deck(reference_header(seed), netlist))
+        corner = simulate(folder, "corner", deck(header, netlist))
+        middle = simulate(folder, "middle", deck(header, netlist, MIDDLE))
+        typical = simulate(folder, "typical", deck(reference_header(seed), netlist))
+        numbers = figures(corner, typical, middle)
     except (KeyError, OSError, ValueError, LogError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
-    print(f"keep_pct = {100.0 * agreeing(corner, typical) / (ROWS * COLUMNS):.6g}")
-    print(f"ones_pct = {ones_pct(corner):.6g}")
-    print(f"split_rms_mv = {split_rms_mv(split):.6g}")
+    for name, number in numbers.items():
+        print(f"{name} = {number:.6g}")
     return 0
 
 

@@ -72,14 +72,17 @@ XT3INVN  T3B  T3   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 a
 * ----------------------------------------------------------------------------
 * 1 um of each polarity per unit keeps the switch R times C_U the same in
 * every segment, a few nanoseconds, well above the Miller loop crossover.
+* hvt PMOS, because an unused segment holds VDD - VG across its switch
+* through the whole ramp, and a standard PMOS there leaks about 0.86 uA at
+* ff, 85 C against the 1 uA ramp current.
 XSW1N    G1   T0   VG   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW1P    G1   T0B  VG   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW1P    G1   T0B  VG   VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW2N    G2   T1   VG   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSW2P    G2   T1B  VG   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW2P    G2   T1B  VG   VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW3N    G3   T2   VG   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSW3P    G3   T2B  VG   VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSW3P    G3   T2B  VG   VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSW4N    G4   T3   VG   VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSW4P    G4   T3B  VG   VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSW4P    G4   T3B  VG   VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ----------------------------------------------------------------------------
 * Hold of unused segments

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from array_log import LogError, agreeing, logic, ones_pct, read_cells, read_value, split_rms_mv
+from array_log import LogError, agreeing, logic, ones_pct, read_cells, read_value, split_rms_mv, split_slope_ratio
 from logs import cell_log
 
 
@@ -57,3 +57,46 @@ def test_split_is_rms_about_half_of_vvdd():
     assert split_rms_mv([[0.2] * 16 for _ in range(16)]) == pytest.approx(0.0)
     assert split_rms_mv([[0.4] * 16 for _ in range(16)]) == pytest.approx(200.0)
     assert not math.isnan(split_rms_mv(grid))
+
+
+def ramp_cells(slope, start=1e-6, spread=1e-9):
+    """Part times 1 ns apart in shuffled cell order on a ramp of the given V/s, and VVDD then."""
+    order = [(7 * index) % 256 for index in range(256)]
+    times = [[start + spread * order[16 * row + column] for column in range(16)] for row in range(16)]
+    volts = [[slope * (t - start) + 0.3 for t in row] for row in times]
+    return times, volts
+
+
+def test_split_slope_of_a_straight_ramp_is_one():
+    times, volts = ramp_cells(0.45e6)
+    vdd = 1.8
+    t10, t90 = 0.0, 0.8 * vdd / 0.45e6
+    assert split_slope_ratio(times, volts, t10, t90, vdd) == pytest.approx(1.0)
+
+
+def test_split_slope_catches_a_step_twice_as_steep():
+    times, volts = ramp_cells(0.9e6)
+    vdd = 1.8
+    assert split_slope_ratio(times, volts, 0.0, 0.8 * vdd / 0.45e6, vdd) == pytest.approx(2.0)
+    assert split_slope_ratio(times, volts, 0.0, 0.8 * vdd / 1.8e6, vdd) == pytest.approx(0.5)
+
+
+def test_split_slope_takes_the_earliest_and_the_median_in_either_order():
+    times, volts = ramp_cells(0.45e6)
+    # the earliest cell moved to the far corner, and a late one to the first
+    times[0][0], times[15][15] = times[15][15], times[0][0]
+    volts[0][0], volts[15][15] = volts[15][15], volts[0][0]
+    assert split_slope_ratio(times, volts, 0.0, 0.8 * 1.8 / 0.45e6, 1.8) == pytest.approx(1.0)
+
+
+def test_split_slope_fails_when_the_cells_part_together():
+    times = [[1e-6] * 16 for _ in range(16)]
+    volts = [[0.3] * 16 for _ in range(16)]
+    with pytest.raises(LogError, match="same time"):
+        split_slope_ratio(times, volts, 0.0, 1e-6, 1.8)
+
+
+def test_split_slope_fails_on_a_reversed_ramp():
+    times, volts = ramp_cells(0.45e6)
+    with pytest.raises(LogError, match="90 %"):
+        split_slope_ratio(times, volts, 2e-6, 1e-6, 1.8)

@@ -19,6 +19,17 @@ def test_probe_file_is_current():
     assert (ROOT / "bench" / "array_probes.inc").read_text() == make_probes.probes()
 
 
+def test_split_probe_file_is_current():
+    assert (ROOT / "bench" / "split_probes.inc").read_text() == make_probes.split_probes()
+
+
+def test_split_probe_reads_both_nodes_of_the_cell_it_names():
+    text = make_probes.split_probes()
+    assert "Bpart_r03c11 part_r03c11 0 v=abs(v(xarray.xr03c11_q)-v(xarray.xr03c11_qb))" in text
+    assert ".meas tran vpart_r15c15 find v(vvdd) when v(part_r15c15)=0.02 rise=1 td=t_start" in text
+    assert text.count(".meas tran part_") == 256
+
+
 def test_header_split_file_is_current():
     header = (ROOT / "spice" / "header.spice").read_text()
     assert (ROOT / "bench" / "header_split.inc").read_text() == make_header_split.generate(header)

@@ -15,7 +15,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["bitcell", "puf_array", "header", "ramp_driver", "ramp_bias", "row_decoder", "wl_driver", "precharge", "sense_amp"]
+BLOCKS = ["header", "ramp_driver", "ramp_bias", "row_decoder", "wl_driver", "precharge", "sense_amp"]
+# The array is the extraction of its drawn layout (make extract), as sign-off
+# simulates it, so that probes and mismatch draws match sign-off's runs.
+ARRAY = ROOT / "build" / "extracted" / "puf_array.spice"
 CORNERS = {
     "tt": ("tt", 1.80, 27, None),
     "ss_cold": ("ss", 1.62, -40, "high"),
@@ -23,6 +26,16 @@ CORNERS = {
     "sf_cold": ("sf", 1.62, -40, None),
     "fs_hot": ("fs", 1.98, 85, None),
 }
+# Crossings of the specification's ranges that the locked corners leave out:
+# slow and cold at high supply, fast and hot at low supply, and the passives
+# against the transistors.
+CROSSINGS = {
+    "ss_cold_1v98": ("ss", 1.98, -40, "high"),
+    "ff_hot_1v62": ("ff", 1.62, 85, "low"),
+    "ff_hot_cap_high": ("ff", 1.98, 85, "high"),
+    "ss_cold_cap_low": ("ss", 1.62, -40, "low"),
+}
+EVERY_CORNER = {**CORNERS, **CROSSINGS}
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -52,40 +65,74 @@ def inlined_text(text):
     return lines
 
 
+def header(corner, seed):
+    """Models, seed, temperature and supply of the corner, as sign-off's header gives them."""
+    process, vdd, temp, passives = EVERY_CORNER[corner]
+    return [*models(process, passives, seed), f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
+
+
+def blocks():
+    if not ARRAY.exists():
+        raise RuntimeError(f"{ARRAY} is missing: run make extract")
+    return [f".include {ARRAY}", *(f".include {ROOT}/spice/{block}.spice" for block in BLOCKS)]
+
+
 def deck(bench, corner, seed, extra):
-    process, vdd, temp, passives = CORNERS[corner]
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     body = inlined(ROOT / bench)
-    lines = [f"* {bench} at {corner}, seed {seed}", *models(process, passives, seed),
-             f".option seed={seed or 1}", f".temp {temp}",
-             f".include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
-    lines += [f".include {ROOT}/spice/{block}.spice" for block in BLOCKS]
+    first = header(corner, seed)
+    lines = [f"* {bench} at {corner}, seed {seed}", *first[:-1],
+             f".include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", *blocks()]
     lines += [line for line in body[1:] if line.strip().lower() != ".end"]
-    lines += [f".param vdd={vdd}", *extra, ".end", ""]
+    lines += [first[-1], *extra, ".end", ""]
     return "\n".join(lines)
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--seed", type=int, default=1, help="mismatch seed; 0 runs without mismatch")
-    parser.add_argument("--folder", type=Path)
-    parser.add_argument("--post", help="script run on the folder afterwards")
-    args = parser.parse_args(argv[1:])
-    folder = args.folder or ROOT / "build" / "runs" / Path(args.bench).stem
+def command_environment(corner, seed, folder):
+    """The environment under which a command bench runs at the corner in the folder."""
+    (folder / "header.spice").write_text("\n".join(header(corner, seed)) + "\n")
+    (folder / "blocks.spice").write_text("\n".join(blocks()) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    vdd = EVERY_CORNER[corner][1]
+    return dict(os.environ, ROOT=str(ROOT), SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                SIGNOFF_NETLIST=str(folder / "blocks.spice"), SIGNOFF_SEED=str(seed), SIGNOFF_CORNER=corner,
+                SIGNOFF_VDD=str(vdd))
+
+
+def run_deck(bench, corner, seed, folder, post=None):
+    """Run a deck in the folder; its log and the post script's output."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck(args.bench, args.corner, args.seed, []))
+    (folder / "run.sp").write_text(deck(bench, corner, seed, []))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               env=dict(os.environ, ROOT=str(ROOT)))
     text = (folder / "run.log").read_text(errors="replace")
     if done.returncode or any(line.lstrip().lower().startswith("error") for line in text.split("\n")):
-        print(f"run_bench: ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
+        raise RuntimeError(f"ngspice failed, see {folder / 'run.log'}")
+    if not post:
+        return text, ""
+    done = subprocess.run([sys.executable, str(ROOT / post), str(folder)], capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"{post} failed on {folder}: {done.stderr.strip()}")
+    return text, done.stdout
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="tt", choices=sorted(EVERY_CORNER))
+    parser.add_argument("--seed", type=int, default=1, help="mismatch seed; 0 runs without mismatch")
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--post", help="script run on the folder afterwards")
+    args = parser.parse_args(argv[1:])
+    folder = args.folder or ROOT / "build" / "runs" / Path(args.bench).stem
+    try:
+        _, printed = run_deck(args.bench, args.corner, args.seed, folder, args.post)
+    except RuntimeError as error:
+        print(f"run_bench: {error}", file=sys.stderr)
         return 1
-    if args.post:
-        return subprocess.run([sys.executable, str(ROOT / args.post), str(folder)]).returncode
+    print(printed, end="")
     return 0
 
 
