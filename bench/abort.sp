@@ -41,7 +41,7 @@ Rd14 d14 0 10k
 Rd15 d15 0 10k
 
 .save v(vvdd) v(en_pin) v(start) v(pd)
-.tran 2n 4.35u
+.tran 5n 4.35u
 
 * ----------------------------------------------------------------------------
 * Figures

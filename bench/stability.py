@@ -52,7 +52,7 @@ def deck(header, netlist, code=CODE):
                   ".save v(vg) v(target) " + " ".join(f"v(xarray.xr{r:02d}c{c:02d}_q)" for r, c in cells)]
     else:
         lines.append(".save v(vvdd)")
-    lines += [f".tran 1n {t_full + 150e-9:.4g}",
+    lines += [f".tran 5n {t_full + 150e-9:.4g}",
               *[line for line in header.split("\n") if line.lower().startswith(".param")],
               ".meas tran vdd_v param='vdd'",
               ".meas tran t_vvdd10 when v(vvdd)='0.1*vdd' rise=1",

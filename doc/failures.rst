@@ -5,10 +5,10 @@ isaprint design failures
 1 Failures and fixes
 ====================
 
-Each failure met while the first cut was built is listed below with its cause
+Each failure met while the macro was built is listed below with its cause
 and its fix. The entries before the one on the IRAMP catch device come from
-hand runs of an earlier session, whose commands and seeds were not recorded
-with them except where an entry names them; the later entries name theirs.
+earlier hand runs, whose commands and seeds were not recorded with them
+except where an entry names them. The later entries name theirs.
 
 .. list-table::
    :header-rows: 1
