@@ -29,8 +29,8 @@ finding whose part is not built yet names the pending item that holds it.
      - With an hvt header the plateau VSG (0.81 to 0.93 V at ss, -40 C) took
        0.5 to 0.6 T_15 to reach, so VVDD passed 0.7 VDD too late.
      - serious
-     - VG is preset in ARM to a replica of one header unit, with the clamp
-       on. START releases both.
+     - VG is preset in ARM to a replica of the header (16 units at I_R,
+       finding C1), with the clamp on. START releases both.
      - Rows ramp_time_slowest, ramp_time_fastest and the project's row
        vvdd_at_fullon (evaluate, ramp).
    * - R3
@@ -136,3 +136,92 @@ below.
      - The header has a CLAMP input, driven by the sequencer: high in OFF,
        SYNC and ARM, low from START, and forced high at once by EN low.
      - The project's rows vvdd_held_in_arm and vvdd_above_vss (evaluate).
+
+3 Review of the first cut
+=========================
+
+The first cut of the whole circuit was reviewed and its ramp run at k = 0 and
+k = 15. The table below gives each finding with its fix and the row or run
+that covers it. First-cut figures come from an export of the first cut
+(commit 54de90c) with the present ramp and stability benches copied in:
+``python3 tools/run_bench.py bench/ramp.sp --corner tt --seed 1`` for k = 0,
+and ``signoff sim signoff/isaprint.toml stability --corner ff_hot --samples 2``
+for k = 15. Present figures are in the README, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Row or run, first cut against present
+   * - C1
+     - The preset left every selected unit at the replica's 1 uA, so VVDD
+       stepped by 0.2 V within 20 ns of START at k = 15 and part of the
+       array decided inside the step.
+     - serious
+     - The replica is all 16 header units at I_R, the level where the
+       units of k = 15 carry I_R together. At k = 0 VG starts about 0.15 V
+       above the one-unit level and first falls that far at I_R, a start
+       delay of some 25 ns instead of a step.
+     - Rows split_slope_fastest and split_slope_slowest (0.67 to 1.5).
+       First cut at ff_hot, k = 15: 4.65 to 4.90, missed. Rows
+       preset_error_fastest and preset_error_slowest. First cut: -370 mV at
+       tt, k = 0, and -222 to -235 mV at ff_hot, k = 15.
+   * - C2
+     - At ss, -40 C, 1.98 V, k = 0 the one-sided pull-down left VG 0.33 V
+       under the replica, and VVDD rose at four times the Miller rate.
+     - serious
+     - A unity-gain OTA (lvt NMOS pair, 17 to 45 uA tail, on only in
+       PRESET) drives VG to REP from either side. REP is held at VSS in OFF
+       and jumps to its level when PD falls.
+     - Rows preset_settled_fastest and preset_settled_slowest (VG moves at
+       most 5 mV over the last 30 ns of ARM). bench/unit/ramp_driver_tb.sp
+       at ss_cold_1v98, k = 0, seed 1: VG 3.5 mV from its target, split
+       slope 0.997.
+   * - C3
+     - The segment switches were pfet_01v8 at L = 0.15 um, and an unused
+       segment leaked about 0.86 uA into VG at ff, 85 C.
+     - serious
+     - The switch PMOS are pfet_01v8_hvt.
+     - Row ramp_time_middle (T_7 / T_15 within 0.45 to 0.55). First cut at
+       ff_hot: 0.527 to 0.530.
+   * - C4
+     - T_k moves with C_U VDD, so the crossings of the ranges put T_15 near
+       2.97 us and 5.0 us.
+     - serious
+     - I_R stays fixed. The slope of VVDD where the cells split,
+       I_R / ((k + 1) C_U), is the figure that sets the power-up physics,
+       and it does not move with VDD. A ramp current that tracks VDD would
+       move that slope instead, and the ramp-time rows at the crossings are
+       then listed as misses with this analysis.
+     - ``make crossings``; the README gives its table.
+   * - C5
+     - The VVDD window was held only at k = 15, and EN falling in the middle
+       of RAMP was run nowhere.
+     - minor
+     - Rows at k = 0 through FULLON, and the abort bench, where EN falls
+       halfway through RAMP at k = 15 under the RTL sequencer.
+     - Rows fullon_above_vss and fullon_below_vdd (first cut at tt, seed 1:
+       1786 and 96.0 mV of margin), abort_vvdd_back (at most 100 ns),
+       abort_above_vss and abort_below_vdd.
+   * - C6
+     - CI took 68 minutes, and the powerdown deck was killed for memory.
+     - serious
+     - The powerdown deck runs on a 10 ns step and EN falls after the
+       fourth row (32.2 to 13.5 minutes at ff_hot, 3.4 GB). The precharge
+       fault is aimed at the core's own power-down current (bench
+       core_leak, under a minute). The energy bench runs its two
+       simulations side by side on a 10 ns step. The stability bench runs
+       on a 5 ns step (190 to 56 s for one power-up at tt, same figures).
+     - The README's bench table gives time and peak memory of each bench.
+
+The preset target of the preset_error rows is a reference of 16 header units
+diode-connected from VDD, each at I_R / (k + 1). The header units at START
+have their drains near VSS, so drain-induced barrier lowering lets them carry
+about three times the reference current at tt at the same gate voltage (a DC
+sweep of 16 units with the drain at VSS, no mismatch). At k = 15 VVDD still
+rises about 18 mV at tt and 45 mV at ff_hot in the first 20 ns, against 9 mV
+from the code's slope. The split-slope rows are met with it.

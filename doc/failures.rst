@@ -115,3 +115,27 @@ except where an entry names them. The later entries name theirs.
        python3 tools/run_bench.py at ss_cold, seed 1 (not committed), the
        lowest VVDD went from -122 to -4 mV. The evaluate command above then
        gave +75.4 and +75.6 mV.
+   * - The core's own power-down bench read 81.7 uA at ff_hot (python3
+       tools/run_bench.py bench/core_leak.sp --corner ff_hot --seed 1).
+     - With no bit ever latched, the operating point left two sense
+       amplifiers' output latches balanced at their trip point, drawing
+       about 20 uA each, and a noiseless transient never moves them.
+     - The bench starts every D at 0 by .ic, as a latch holds a bit after
+       any read: 11.1 nA with the same command.
+   * - On the extracted array VVDD reached -109 mV at the start of ARM
+       (signoff sim signoff/isaprint.toml evaluate --corner tt --samples 2,
+       with the array's layout key; vvdd_above_vss -8.75 and -8.13 mV),
+       against -32 mV on the schematic (python3 tools/run_bench.py
+       bench/evaluate.sp --corner tt --seed 1).
+     - The drawn word lines couple 120 fF into VVDD, and all 16 fall as
+       PURGE ends while the 3 mA clamp holds VVDD.
+     - The clamp is 12 um (about 6 mA). It has not been run again on the
+       extracted array, because the macro's benches still simulate the
+       schematic array (pending item layout_in_macro).
+   * - The evaluate bench took 36 minutes on the extracted array against
+       17 on the schematic (tt, seed 1, one run each, with and without the
+       408 shorted dummy devices alike).
+     - Not pinned down. The extraction adds 4,334 coupling capacitors,
+       3,232 of them under 0.1 fF.
+     - None yet: the macro's benches simulate the schematic array, listed
+       as pending item layout_in_macro.

@@ -32,24 +32,25 @@ XHEAD15  VVDD G4   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.4
 * ----------------------------------------------------------------------------
 * Miller capacitors
 * ----------------------------------------------------------------------------
-* 7.9 um square is 130 fF. With the unit's gate-drain overlap and the slow
-* drift of VG during the ramp this sets T0 and T15 near 0.25 us and 4 us. The bottom plate sits on VVDD, the quieter end.
-XMILLER0   VG   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER1   G1   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER2   G2   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER3   G2   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER4   G3   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER5   G3   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER6   G3   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER7   G3   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER8   G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER9   G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER10  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER11  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER12  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER13  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER14  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-XMILLER15  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+* 7.7 um square is 124 fF. With the unit's gate-drain overlap and the slow
+* drift of VG during the ramp this sets T0 and T15 near 0.24 us and 3.9 us,
+* which leaves T0 room under 0.3 us at fs_hot. The bottom plate sits on VVDD, the quieter end.
+XMILLER0   VG   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER1   G1   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER2   G2   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER3   G2   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER4   G3   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER5   G3   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER6   G3   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER7   G3   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER8   G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER9   G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER10  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER11  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER12  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER13  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER14  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XMILLER15  G4   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 
 * ----------------------------------------------------------------------------
 * Control inverters
@@ -74,14 +75,16 @@ XT3INVN  T3B  T3   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 a
 * every segment, a few nanoseconds, well above the Miller loop crossover.
 * hvt PMOS, because an unused segment holds VDD - VG across its switch
 * through the whole ramp, and a standard PMOS there leaks about 0.86 uA at
-* ff, 85 C against the 1 uA ramp current.
-XSW1N    G1   T0   VG   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ff, 85 C against the 1 uA ramp current. lvt NMOS, because with VG near
+* 0.8 V at 1.62 V and -40 C neither standard device conducts well, and the
+* segment gates then lag VG through ARM.
+XSW1N    G1   T0   VG   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW1P    G1   T0B  VG   VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW2N    G2   T1   VG   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW2N    G2   T1   VG   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW2P    G2   T1B  VG   VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSW3N    G3   T2   VG   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSW3N    G3   T2   VG   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSW3P    G3   T2B  VG   VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSW4N    G4   T3   VG   VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSW4N    G4   T3   VG   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSW4P    G4   T3B  VG   VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ----------------------------------------------------------------------------
@@ -140,11 +143,12 @@ XFULL4L  F4   VDD    VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=8 ad=0.9744 as=0.9
 * ----------------------------------------------------------------------------
 * VVDD clamp
 * ----------------------------------------------------------------------------
-* About 3 mA. It must hold VVDD within 0.1 V of VSS against the fast edges
+* About 6 mA. It must hold VVDD within 0.1 V of VSS against the fast edges
 * at the start of ARM, where the word lines fall and the preset pulls VG
-* down through 2.2 pF: 0.45 mA let VVDD reach -104 mV in the whole circuit.
-* At OFF entry it fights the fully-on header for the few tens of
-* nanoseconds the gate pull-ups need, about 0.2 nJ.
-XCLAMP   VVDD CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* down through 2.2 pF. On the extracted array the word lines couple 120 fF
+* into VVDD, and 6 um (3 mA) let VVDD reach -109 mV there. At OFF entry it
+* fights the fully-on header for the few tens of nanoseconds the gate
+* pull-ups need, about 0.4 nJ.
+XCLAMP   VVDD CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .ends header
