@@ -74,6 +74,13 @@ def split_slope_ratio(part, volts, t_vvdd10, t_vvdd90, vdd):
     return ((v_median - v_first) / (t_median - t_first)) / (0.8 * vdd / (t_vvdd90 - t_vvdd10))
 
 
+def split_figures(part, volts, t_vvdd10, t_vvdd90, vdd):
+    """The split slope ratio, and VVDD as the first and the median cell part."""
+    ordered = sorted(v for row in volts for v in row)
+    return {"slope_ratio": split_slope_ratio(part, volts, t_vvdd10, t_vvdd90, vdd),
+            "split_first_v": ordered[0], "split_median_v": ordered[len(ordered) // 2 - 1]}
+
+
 def ones_pct(states):
     return 100.0 * sum(map(sum, states)) / (ROWS * COLUMNS)
 

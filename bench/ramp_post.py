@@ -11,16 +11,14 @@ import os
 import sys
 from pathlib import Path
 
-from array_log import LogError, read_cells, read_value, split_slope_ratio
+from array_log import LogError, read_cells, read_value, split_figures
 
 
 def figures(text):
     vdd = read_value(text, "vdd_v")
     values = read_cells(text, ("part", "vpart"))
-    ratio = split_slope_ratio(values["part"], values["vpart"], read_value(text, "t_vvdd10"),
-                              read_value(text, "t_vvdd90"), vdd)
-    volts = sorted(v for row in values["vpart"] for v in row)
-    return {"slope_ratio": ratio, "split_first_v": volts[0], "split_median_v": volts[len(volts) // 2 - 1]}
+    return split_figures(values["part"], values["vpart"], read_value(text, "t_vvdd10"),
+                         read_value(text, "t_vvdd90"), vdd)
 
 
 def main(argv):

@@ -17,8 +17,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from array_log import (COLUMNS, ROWS, LogError, agreeing, logic, ones_pct, read_cells, read_value, split_rms_mv,
-                       split_slope_ratio)
+from array_log import (COLUMNS, ROWS, LogError, agreeing, logic, ones_pct, read_cells, read_value, split_figures,
+                       split_rms_mv)
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -97,15 +97,12 @@ def figures(corner, typical, middle):
     vdd = read_value(corner, "vdd_v")
     cells = read_cells(corner, ("split", "part", "vpart"))
     kept, slowest = states(corner), ramp_us(corner)
-    volts = sorted(v for row in cells["vpart"] for v in row)
     return {
         "keep_pct": 100.0 * agreeing(kept, states(typical)) / (ROWS * COLUMNS),
         "ones_pct": ones_pct(kept),
         "split_rms_mv": split_rms_mv(cells["split"]),
-        "slope_ratio": split_slope_ratio(cells["part"], cells["vpart"], read_value(corner, "t_vvdd10"),
-                                         read_value(corner, "t_vvdd90"), vdd),
-        "split_first_v": volts[0],
-        "split_median_v": volts[len(volts) // 2 - 1],
+        **split_figures(cells["part"], cells["vpart"], read_value(corner, "t_vvdd10"),
+                        read_value(corner, "t_vvdd90"), vdd),
         "preset_error_mv": 1000.0 * (read_value(corner, "vg_arm") - read_value(corner, "target_arm")),
         "preset_drift_mv": 1000.0 * (read_value(corner, "vg_late_max") - read_value(corner, "vg_late_min")),
         "ramp_us": slowest,

@@ -139,3 +139,19 @@ except where an entry names them. The later entries name theirs.
        3,232 of them under 0.1 fF.
      - None yet: the macro's benches simulate the schematic array, listed
        as pending item layout_in_macro.
+   * - With the mended preset, keep_typical read 75.0 to 79.7 % at fs_hot,
+       and the ramp driver's 16-unit preset left VG still moving 19.9 mV
+       over the last 30 ns of ARM at sf_cold, k = 15; ramp_time_fastest read
+       0.305 us at fs_hot (signoff sim signoff/isaprint.toml ramp stability
+       abort --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2).
+     - The first cut's VVDD step decided the cells at a VVDD where the
+       corners agreed. On the code's own ramp the first cell parts at 70 mV
+       at fs_hot and 265 mV at tt, so different devices decide. The segment
+       NMOS conduct poorly with VG near 0.8 V at 1.62 V and -40 C, so the
+       segment gates lag VG. The Miller units set T_0 near the top of its
+       range.
+     - Attempt 1: lvt segment NMOS and Miller units of 7.7 um (124 fF). The
+       same command at tt, ss_cold, sf_cold and fs_hot then gave
+       ramp_time_fastest 0.290 us at worst (met) and preset drift 5.7 mV at
+       worst (ss_cold, against 5 mV). keep_typical at fs_hot read 76.2 to
+       81.6 %, still missed. Both misses are pending items.

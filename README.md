@@ -35,16 +35,36 @@ while PD is already low.
 
 ## 2 Results
 
-The rows below were run on the schematic netlists by `signoff sim
-signoff/isaprint.toml ramp stability abort --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2` at the commit that brought
-this table. Sample n runs with mismatch seed n, so each cell is the worse of
-seeds 1 and 2. The rows of the evaluate, energy, powerdown, core_leak and
-ramp_loop benches were not run again by hand after the ramp driver and the
-header changed: the `signoff run` of CI is their run, and figures from
-earlier designs are removed here.
+The rows below were run on the schematic netlists, with the array's
+schematic, at the commit that brought this table. Sample n runs with
+mismatch seed n, and each cell gives the values of seeds 1 and 2. The rows
+of the evaluate, energy, powerdown, core_leak and ramp_loop benches were not
+run again by hand after the ramp driver and the header changed. The `signoff
+run` of CI is their run, and figures from earlier designs are removed here.
 
-TABLE_RAMP
+The ramp, stability and abort benches read as below. The ff_hot column comes
+from `signoff sim signoff/isaprint.toml ramp stability abort --corner ff_hot
+--samples 2`, the others from `signoff sim signoff/isaprint.toml ramp
+stability --corner tt,ss_cold,sf_cold,fs_hot --samples 2`. The abort rows at
+the other corners were last run before the segment switches and Miller units
+changed, so they are left to CI's run.
+
+| Row                    | Limit          | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| keep_typical | at least 85 % | 100 | 87.11 to 88.67 | 92.58 to 94.53 | 88.67 to 89.84 | 76.17 to 81.64 |
+| ramp_time_fastest | 0.2 to 0.3 us | 0.2562 to 0.2575 | 0.2655 to 0.2665 | 0.2603 to 0.2618 | 0.2406 to 0.2415 | 0.2886 to 0.2904 |
+| split_slope_fastest | 0.67 to 1.5 | 0.9914 to 0.9924 | 1.002 to 1.004 | 0.8378 to 0.8409 | 1.009 to 1.011 | 0.7814 to 0.7844 |
+| split_slope_slowest | 0.67 to 1.5 | 0.9906 to 0.9911 | 0.9812 to 0.9819 | 1.203 to 1.242 | 0.9815 to 0.9822 | 1.046 to 1.063 |
+| preset_error_fastest | -25 to 250 mV | 146.8 to 156 | 132.8 to 142.3 | 166.5 to 175.6 | 129.2 to 138.7 | 154.5 to 163.5 |
+| preset_error_slowest | -25 to 50 mV | -7.538 to 1.63 | -5.385 to 4.886 | -9.633 to -0.442 | -5.904 to 3.794 | -9.796 to -0.831 |
+| preset_settled_fastest | at most 5 mV | 0.2834 to 0.2841 | 0.4036 to 0.4182 | 0.3153 to 0.3158 | 0.289 to 0.3027 | 0.2926 to 0.2943 |
+| preset_settled_slowest | at most 5 mV | 0.338 to 0.386 | 1.257 to 5.728 | 0.407 to 0.436 | 0.1768 to 1.026 | 0.244 to 0.494 |
+| ramp_time_middle | 0.45 to 0.55 | 0.5039 to 0.5039 | 0.5011 to 0.5011 | 0.5006 to 0.5008 | 0.5014 to 0.5015 | 0.4998 to 0.5 |
+| fullon_above_vss | at least 0 mV | 1784 to 1784 | 1613 to 1614 | 1895 to 1897 | 1593 to 1594 | 1941 to 1942 |
+| fullon_below_vdd | at least 0 mV | 96.03 to 96.06 | 95.59 to 95.97 | 97.47 to 97.68 | 96.07 to 96.1 | 96.37 to 96.48 |
+| abort_vvdd_back | at most 100 ns |  |  | 4.932 to 5.05 |  |  |
+| abort_above_vss | at least 0 mV |  |  | 100 to 100 |  |  |
+| abort_below_vdd | at least 0 mV |  |  | 859.3 to 871.7 |  |  |
 
 The drawn array (doc/puf_array_layout.png, made by layout/puf_array_png.py)
 is 93.6 um by 67.1 um with its ring of dummy cells, 6,281 um2 as signoff
@@ -63,7 +83,29 @@ TABLE_CROSS
 
 TABLE_MC
 
-TABLE_TIME
+Each bench's time and peak memory, one run on this machine, are given below.
+Times are wall-clock with other runs beside it; memory is the largest
+resident size of one ngspice run (`/usr/bin/time -v`, or ngspice's own
+program size where noted).
+
+| Bench      | One run               | Peak memory          | Measured by                                                              |
+|------------|-----------------------|----------------------|--------------------------------------------------------------------------|
+| evaluate   | 16.7 min              | 2.0 GB               | `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1`, driver of this commit, header before its last change |
+| energy     | about 18 min          | 2.0 GB and 1.8 GB at once | its two simulations run side by side: the evaluate deck, and the sequencer alone in 17.7 min (tt, seed 1, 10 ns step) |
+| powerdown  | 13.5 min              | 3.4 GB               | `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1`  |
+| stability  | about 3 min (three simulations of 0.7 to 1 min) | 1.4 GB | signoff sim, tt, 5 ns step                              |
+| ramp       | 1.3 to 1.5 min        | 1.3 GB (program size)| signoff sim at ff_hot                                                    |
+| abort      | 5 min                 | 1.5 GB (program size)| signoff sim at ff_hot                                                    |
+| core_leak  | 19 s                  | 1.9 GB (program size)| `python3 tools/run_bench.py bench/core_leak.sp --corner ff_hot --seed 1`  |
+| ramp_loop  | about 4 min           | not measured         | first-cut figure                                                         |
+| puf_array configuration | 5.7 min in all | 1.6 GB          | `/usr/bin/time -v signoff run signoff/puf_array.toml -j 2`               |
+
+The minutes set in signoff/isaprint.toml are 40 for evaluate, 60 for energy
+and powerdown, 30 for stability, 20 for abort and 10 for the others. With
+eight runs at once, the largest set that `signoff run` can start together
+(powerdown, energy's two simulations and five evaluate runs) comes to about
+17 GB. A whole CI run was not timed at this commit before this table was
+written.
 
 ## 3 Sign-off
 
