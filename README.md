@@ -79,9 +79,74 @@ its one row, the ones fraction of one power-up of the extracted array on a
 ss_cold and 47.3 and 60.9 % at ff_hot (seeds 1 and 2). The benches of the
 macro still simulate the schematic array (pending item layout_in_macro).
 
-TABLE_CROSS
+`make crossings` (tools/crossings.py, seed 1, schematic) ran the ramp, stability and
+evaluate benches once at the four crossings that the locked corners leave out:
+ss_cold_1v98 (ss, -40 C, 1.98 V, cap high), ff_hot_1v62 (ff, 85 C, 1.62 V,
+cap low), ff_hot_cap_high (ff, 85 C, 1.98 V, cap high) and ss_cold_cap_low
+(ss, -40 C, 1.62 V, cap low). Every run finished, and five ramp-time figures
+missed, all listed in signoff/pending. I_R is fixed, so T_k follows C_U VDD
+(design review, finding C4), while the split slopes stayed within their
+rows at every crossing.
 
-TABLE_MC
+| crossing | figure | value | limit | verdict |
+|---|---|---|---|---|
+| ss_cold_1v98 | ramp.ramp_us | 0.3143 | 0.2 to 0.3 | missed |
+| ss_cold_1v98 | ramp.slope_ratio | 0.9789 | 0.67 to 1.5 | met |
+| ss_cold_1v98 | stability.ramp_us | 4.754 | 3.2 to 4.8 | met |
+| ss_cold_1v98 | stability.slope_ratio | 0.9584 | 0.67 to 1.5 | met |
+| ss_cold_1v98 | stability.t7_over_t15 | 0.5043 | 0.45 to 0.55 | met |
+| ss_cold_1v98 | evaluate.ones_pct | 48.44 | 35 to 65 | met |
+| ss_cold_1v98 | evaluate.bits_correct | 256 | 256 to  | met |
+| ss_cold_1v98 | evaluate.readout_us | 7.075 |  to 8 | met |
+| ss_cold_1v98 | evaluate.vvdd_fullon_pct | 88.04 | 70 to  | met |
+| ss_cold_1v98 | evaluate.vvdd_low_margin_mv | 72.97 | 0 to  | met |
+| ss_cold_1v98 | evaluate.vvdd_high_margin_mv | 98.99 | 0 to  | met |
+| ff_hot_1v62 | ramp.ramp_us | 0.2227 | 0.2 to 0.3 | met |
+| ff_hot_1v62 | ramp.slope_ratio | 0.8563 | 0.67 to 1.5 | met |
+| ff_hot_1v62 | stability.ramp_us | 3.183 | 3.2 to 4.8 | missed |
+| ff_hot_1v62 | stability.slope_ratio | 1.118 | 0.67 to 1.5 | met |
+| ff_hot_1v62 | stability.t7_over_t15 | 0.5013 | 0.45 to 0.55 | met |
+| ff_hot_1v62 | evaluate.ones_pct | 48.05 | 35 to 65 | met |
+| ff_hot_1v62 | evaluate.bits_correct | 256 | 256 to  | met |
+| ff_hot_1v62 | evaluate.readout_us | 7.075 |  to 8 | met |
+| ff_hot_1v62 | evaluate.vvdd_fullon_pct | 99.83 | 70 to  | met |
+| ff_hot_1v62 | evaluate.vvdd_low_margin_mv | 79.56 | 0 to  | met |
+| ff_hot_1v62 | evaluate.vvdd_high_margin_mv | 98.13 | 0 to  | met |
+| ff_hot_cap_high | ramp.ramp_us | 0.3361 | 0.2 to 0.3 | missed |
+| ff_hot_cap_high | ramp.slope_ratio | 0.8367 | 0.67 to 1.5 | met |
+| ff_hot_cap_high | stability.ramp_us | 4.956 | 3.2 to 4.8 | missed |
+| ff_hot_cap_high | stability.slope_ratio | 1.23 | 0.67 to 1.5 | met |
+| ff_hot_cap_high | stability.t7_over_t15 | 0.4992 | 0.45 to 0.55 | met |
+| ff_hot_cap_high | evaluate.ones_pct | 47.66 | 35 to 65 | met |
+| ff_hot_cap_high | evaluate.bits_correct | 256 | 256 to  | met |
+| ff_hot_cap_high | evaluate.readout_us | 7.075 |  to 8 | met |
+| ff_hot_cap_high | evaluate.vvdd_fullon_pct | 88.33 | 70 to  | met |
+| ff_hot_cap_high | evaluate.vvdd_low_margin_mv | 72.81 | 0 to  | met |
+| ff_hot_cap_high | evaluate.vvdd_high_margin_mv | 97.85 | 0 to  | met |
+| ss_cold_cap_low | ramp.ramp_us | 0.2086 | 0.2 to 0.3 | met |
+| ss_cold_cap_low | ramp.slope_ratio | 1.005 | 0.67 to 1.5 | met |
+| ss_cold_cap_low | stability.ramp_us | 3.07 | 3.2 to 4.8 | missed |
+| ss_cold_cap_low | stability.slope_ratio | 0.9747 | 0.67 to 1.5 | met |
+| ss_cold_cap_low | stability.t7_over_t15 | 0.5014 | 0.45 to 0.55 | met |
+| ss_cold_cap_low | evaluate.ones_pct | 47.66 | 35 to 65 | met |
+| ss_cold_cap_low | evaluate.bits_correct | 256 | 256 to  | met |
+| ss_cold_cap_low | evaluate.readout_us | 7.075 |  to 8 | met |
+| ss_cold_cap_low | evaluate.vvdd_fullon_pct | 100 | 70 to  | met |
+| ss_cold_cap_low | evaluate.vvdd_low_margin_mv | 78.22 | 0 to  | met |
+| ss_cold_cap_low | evaluate.vvdd_high_margin_mv | 98.98 | 0 to  | met |
+
+`make montecarlo` (tools/montecarlo.py, schematic, k = 15) powered the array
+up for seeds 1 to 16 at the five corners. keep_pct compares each seed with
+the same seed at tt. fs_hot misses keep_typical for every seed, and ss_cold
+for some (pending item isaprint:spec:keep_typical).
+
+| corner | ones_pct least | mean | greatest | keep_pct least | mean | greatest | worst seed (keep) |
+|---|---|---|---|---|---|---|---|
+| tt | 44.9 | 50.0 | 57.4 | 100.0 | 100.0 | 100.0 | 1 |
+| ss_cold | 41.4 | 48.9 | 55.9 | 82.4 | 88.3 | 93.4 | 10 |
+| ff_hot | 44.5 | 50.3 | 57.8 | 90.6 | 94.0 | 96.1 | 11 |
+| sf_cold | 47.3 | 50.4 | 55.1 | 85.2 | 89.0 | 93.0 | 10 |
+| fs_hot | 47.7 | 50.1 | 54.3 | 72.7 | 78.1 | 81.6 | 14 |
 
 Each bench's time and peak memory, one run on this machine, are given below.
 Times are wall-clock with other runs beside it; memory is the largest
