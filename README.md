@@ -66,6 +66,36 @@ changed, so they are left to CI's run.
 | abort_above_vss | at least 0 mV |  |  | 100 to 100 |  |  |
 | abort_below_vdd | at least 0 mV |  |  | 859.3 to 871.7 |  |  |
 
+The rows of the other benches read as below in the `signoff run` of CI
+(`HOME=$(mktemp -d) bash .ci/run` in a clean clone of commit c7c73fe,
+schematic array, seeds 1 and 2 where the row has samples).
+
+| Row                    | Limit          | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| function_every_corner  | 256 bits       | 256 | 256 | 256 | 256 | 256 |
+| ones_fraction          | 35 to 65 %     | 43.75 to 47.66 | 44.53 to 48.44 | 45.7 to 48.05 | 46.09 to 48.44 | 47.27 to 48.44 |
+| readout_time           | at most 8 us   | 7.075 | 7.075 | 7.075 | 7.075 | 7.075 |
+| ramp_time_slowest      | 3.2 to 4.8 us  | 3.84 to 3.861 | 4 to 4.022 | 3.842 to 3.865 | 3.569 to 3.588 | 4.427 to 4.459 |
+| vvdd_at_fullon         | at least 70 %  | 99.9 to 99.95 | 99.83 to 99.93 | 99.8 to 99.94 | 99.97 to 99.98 | 96.91 to 97.71 |
+| vvdd_above_vss         | at least 0 mV  | 78.49 to 78.77 | 78.02 to 79.37 | 72.07 to 72.68 | 78.83 to 79.42 | 76.8 to 76.98 |
+| vvdd_held_in_arm       | at least 0 mV  | 93.92 to 94.2 | 95.75 to 96.19 | 93.41 to 93.95 | 96.41 to 96.43 | 92.93 to 92.97 |
+| vvdd_below_vdd         | at least 0 mV  | 98.88 to 98.9 | 98.87 to 98.98 | 97.84 to 97.87 | 98.71 to 98.76 | 98.73 to 98.78 |
+| abort_vvdd_back        | at most 100 ns | 7.712 to 8.002 | 14.03 to 14.52 | 4.932 to 5.05 | 16.85 to 17.2 | 4.78 to 4.926 |
+| abort_above_vss        | at least 0 mV  | 100 | 100 | 100 | 100 | 99.98 |
+| abort_below_vdd        | at least 0 mV  | 838.8 to 851.2 | 811 to 825.9 | 859.3 to 871.7 | 702.6 to 714.4 | 1047 to 1060 |
+| ramp_loop_stability    | at least 45 deg| 121.7 | 99.93 | 162 | 101.2 | 139.9 |
+| powerdown_current      | at most 500 nA |  |  | 39.06 |  |  |
+| core_powerdown_current | at most 300 nA |  |  | 9.696 |  |  |
+| energy                 | at most 5 nJ   | 0.7427 to 0.7452 |  |  |  |  |
+
+The same run gave the ramp and stability rows of the table above to the
+digit, and its verdicts were SIGNOFF OPEN for isaprint (25 of 34 spec items
+met, the 9 others all pending) and SIGNOFF PASS for puf_array, with every
+planted fault caught. The power-down figure comes from the transistor models
+at 85 C, as the row says. The kit's Liberty at ff_100C_1v95 puts the
+sequencer's cells alone near 1.2 uA (design review of the plan, finding
+R13); that figure is the plan's and was not run here.
+
 The drawn array (doc/puf_array_layout.png, made by layout/puf_array_png.py)
 is 93.6 um by 67.1 um with its ring of dummy cells, 6,281 um2 as signoff
 reports it (puf_array.area_um2), or 5.11 um by 3.64 um a cell. The test chip
@@ -169,8 +199,11 @@ The minutes set in signoff/isaprint.toml are 40 for evaluate, 60 for energy
 and powerdown, 30 for stability, 20 for abort and 10 for the others. With
 eight runs at once, the largest set that `signoff run` can start together
 (powerdown, energy's two simulations and five evaluate runs) comes to about
-17 GB. A whole CI run was not timed at this commit before this table was
-written.
+17 GB by the table above. The CI run named above took 48.5 minutes on 8
+cores. The memory in use on the machine, read once a minute during it
+(`free -m`), peaked at 23.1 GB, above the 20 GB budget: the two energy
+samples ran four simulations (7.5 GB) beside powerdown and the evaluate
+runs. No run was killed. A lower `-j` for `signoff run` has not been tried.
 
 ## 3 Sign-off
 
