@@ -8,7 +8,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 KIT_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 STAMP     := build/.python-packages
 
-.PHONY: all deps layout fingerprint crossings montecarlo test tables clean
+.PHONY: all deps layout extract fingerprint crossings montecarlo test tables clean
 
 all: build/isaprint_seq.vvp build/isaprint_seq_gates.spice spice/puf_array.spice bench/array_probes.inc \
      bench/split_probes.inc bench/header_split.inc
@@ -59,25 +59,33 @@ layout: deps
 	$(PYTHON) layout/puf_array.py build/gds/puf_array.gds
 	$(PYTHON) layout/puf_array_png.py build/gds/puf_array.gds doc/puf_array_layout.png
 
+# The benches of the macro simulate this extraction of the drawn array, as
+# sign-off does.
+extract: layout
+	signoff extract signoff/puf_array.toml puf_array
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-fingerprint: all deps
+fingerprint: all deps extract
 	$(PYTHON) tools/run_bench.py bench/evaluate.sp --corner tt --seed 1 \
 	    --folder build/runs/fingerprint --post bench/evaluate_post.py
 	@grep -E "^(ramp_us|readout_us) " build/runs/fingerprint/run.log
 
-crossings: all deps
+crossings: all deps extract
 	$(PYTHON) tools/crossings.py --jobs 4
 
-montecarlo: all deps
+montecarlo: all deps extract
 	$(PYTHON) tools/montecarlo.py --jobs 6 --seeds 16
 
-test: all deps layout
+# Seven runs at once, for a 20 GB budget: a whole-circuit simulation holds
+# about 2.3 GB, the energy bench runs two at once and the power-down bench
+# holds 3.4 GB (README, bench table, with the peak of CI's run).
+test: all deps extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || status=1; \
+	    signoff run -j 7 $$config || status=1; \
 	done; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 

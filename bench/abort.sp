@@ -41,6 +41,9 @@ Rd14 d14 0 10k
 Rd15 d15 0 10k
 
 .save v(vvdd) v(en_pin) v(start) v(pd)
+* KLU: the default solver's figures, and the extracted array's coupled nets
+* solved several times faster (design failures list).
+.option klu
 .tran 5n 4.35u
 
 * ----------------------------------------------------------------------------

@@ -64,6 +64,9 @@ Xld15 d15 0 0 vdd_host vdd_host dl15 sky130_fd_sc_hd__buf_2
 + v(d8)=0 v(d9)=0 v(d10)=0 v(d11)=0 v(d12)=0 v(d13)=0 v(d14)=0 v(d15)=0
 
 .save vdd#branch v(xcore.vvdd)
+* KLU: the default solver's figures, and the extracted array's coupled nets
+* solved several times faster (design failures list).
+.option klu
 .tran 10n 1.5u
 
 * ----------------------------------------------------------------------------

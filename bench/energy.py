@@ -50,7 +50,7 @@ def whole_circuit():
 
 def sequencer_alone(en_fall):
     return (".include $ROOT/bench/sequencer_alone.inc\n"
-            f".save vdd#branch v(done)\n.tran 10n {en_fall + AFTER + 0.1e-6:.4g}\n")
+            f".save vdd#branch v(done)\n.option klu\n.tran 10n {en_fall + AFTER + 0.1e-6:.4g}\n")
 
 
 def simulate(folder, name, header, netlist, body, window):

@@ -28,6 +28,9 @@ Xcore vdd 0 iref t0 t1 t2 t3 pd clamp preset start fullon
 .include $ROOT/bench/evaluation_timing.inc
 .include $ROOT/bench/stimulus.inc
 
+* KLU: the default solver's figures, and the extracted array's coupled nets
+* solved several times faster (design failures list).
+.option klu
 .tran 10n 9.8u
 
 * ----------------------------------------------------------------------------

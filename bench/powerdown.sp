@@ -61,6 +61,9 @@ Cdo15  dout15 0 5f
 .include $ROOT/bench/host_drivers.inc
 
 .save vdd#branch v(done) v(en_pin) v(pd) v(xcore.vvdd)
+* KLU: the default solver's figures, and the extracted array's coupled nets
+* solved several times faster (design failures list).
+.option klu
 .tran 10n 4.5u
 
 * ----------------------------------------------------------------------------

@@ -12,6 +12,9 @@ ramp: power-up of the array at the fastest ramp code
 .include $ROOT/bench/split_probes.inc
 
 .save v(vg) v(target) v(fullon)
+* KLU: the default solver's figures, and the extracted array's coupled nets
+* solved several times faster (design failures list).
+.option klu
 .tran 0.5n 1.45u
 
 * ----------------------------------------------------------------------------

@@ -49,10 +49,10 @@ def deck(header, netlist, code=CODE):
              *[line for part in ("powerup", "host", "ramp_controls") for line in inlined(ROOT / "bench" / f"{part}.inc")]]
     if code == CODE:
         lines += [*inlined(ROOT / "bench" / "split_probes.inc"),
-                  ".save v(vg) v(target) " + " ".join(f"v(xarray.xr{r:02d}c{c:02d}.q)" for r, c in cells)]
+                  ".save v(vg) v(target) " + " ".join(f"v(xarray.xr{r:02d}c{c:02d}_q)" for r, c in cells)]
     else:
         lines.append(".save v(vvdd)")
-    lines += [f".tran 5n {t_full + 150e-9:.4g}",
+    lines += [".option klu", f".tran 5n {t_full + 150e-9:.4g}",
               *[line for line in header.split("\n") if line.lower().startswith(".param")],
               ".meas tran vdd_v param='vdd'",
               ".meas tran t_vvdd10 when v(vvdd)='0.1*vdd' rise=1",
@@ -64,7 +64,7 @@ def deck(header, netlist, code=CODE):
               f".meas tran vg_late_max max v(vg) from={t_preset - PRESET_WINDOW:.4g} to={t_preset:.4g}",
               f".meas tran vg_late_min min v(vg) from={t_preset - PRESET_WINDOW:.4g} to={t_preset:.4g}"]
     for row, column in cells:
-        node = f"v(xarray.xr{row:02d}c{column:02d}.q)"
+        node = f"v(xarray.xr{row:02d}c{column:02d}_q)"
         lines.append(f".meas tran state_r{row:02d}c{column:02d} find {node} at={t_full + 100e-9:.4g}")
         lines.append(f".meas tran split_r{row:02d}c{column:02d} find {node} when v(vvdd)=0.4 rise=1")
     return "\n".join(lines + [".end", ""])

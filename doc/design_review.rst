@@ -174,9 +174,11 @@ for k = 15. Present figures are in the README, section 2.
      - At ss, -40 C, 1.98 V, k = 0 the one-sided pull-down left VG 0.33 V
        under the replica, and VVDD rose at four times the Miller rate.
      - serious
-     - A unity-gain OTA (lvt NMOS pair, 17 to 45 uA tail, on only in
-       PRESET) drives VG to REP from either side. REP is held at VSS in OFF
-       and jumps to its level when PD falls.
+     - A unity-gain OTA (lvt NMOS pair, on only in PRESET) drives VG to
+       REP from either side. REP is held at VSS in OFF and jumps to its
+       level when PD falls. The tail is sixteen copies of its bias, twice
+       the first OTA's 17 to 45 uA, because on eight VG was still slewing
+       100 ns into ARM at ss_cold (design failures list).
      - Rows preset_settled_fastest and preset_settled_slowest (VG moves at
        most 5 mV over the last 30 ns of ARM). bench/unit/ramp_driver_tb.sp
        at ss_cold_1v98, k = 0, seed 1: VG 3.5 mV from its target, split
@@ -216,7 +218,20 @@ for k = 15. Present figures are in the README, section 2.
        core_leak, under a minute). The energy bench runs its two
        simulations side by side on a 10 ns step. The stability bench runs
        on a 5 ns step (190 to 56 s for one power-up at tt, same figures).
-     - The README's bench table gives time and peak memory of each bench.
+       With the drawn array in, every transient deck uses ngspice's KLU
+       solver (one evaluation on the extracted array: 50 minutes on the
+       default solver, 17 on KLU), and ``make test`` runs ``signoff run
+       -j 7`` so that the simulations started together stay within 20 GB.
+     - The README's bench table gives time and peak memory of each bench,
+       and the time and memory of CI's run.
+
+The drawn array also moved keep_typical: with pull-downs of 0.84 um the
+cells kept their typical value only 76 to 82 % of the time at fs_hot once the
+preset was mended, because the pull-down pair's offset, which decides where
+the NMOS are fast, was a large part of each cell's offset. The pull-downs are
+now 2.1 um (Wp / Wn = 1/5, as the best 6T cell of Design methodology for
+reliable 6T and 8T SRAM PUFs, sections 4.3 and 4.4.1), and the pull-ups
+decide at every corner (design failures list, attempt 2).
 
 The preset target of the preset_error rows is a reference of 16 header units
 diode-connected from VDD, each at I_R / (k + 1). The header units at START

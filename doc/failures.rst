@@ -135,10 +135,22 @@ except where an entry names them. The later entries name theirs.
    * - The evaluate bench took 36 minutes on the extracted array against
        17 on the schematic (tt, seed 1, one run each, with and without the
        408 shorted dummy devices alike).
-     - Not pinned down. The extraction adds 4,334 coupling capacitors,
-       3,232 of them under 0.1 fF.
-     - None yet: the macro's benches simulate the schematic array, listed
-       as pending item layout_in_macro.
+     - The extraction's coupling capacitors (4,334 then, 3,854 with the
+       2.1 um pull-downs) tie the word lines, bit lines and cell nodes of
+       the whole array into one coupled net, which ngspice's default sparse
+       solver factors slowly. With the 2.1 um pull-downs one run
+       (python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1)
+       took 50 minutes on Magic's netlist against 17 on the schematic, and
+       two runs at ss_cold passed the bench's 40-minute time-out (signoff
+       sim signoff/isaprint.toml evaluate --corner ss_cold --samples 2).
+     - Every transient deck sets ``.option klu``. The tt command above on
+       Magic's netlist then took 16.9 minutes, against 20.8 for the
+       schematic on the default solver beside it (eight runs at once), and
+       one stability power-up at tt gave all 1,032 of its measures within
+       2 parts per million of the default solver's, in 41.8 s against
+       53.2 s. A netlist with the couplings returned to
+       ground took 26 minutes on the default solver and 14 on KLU, and was
+       not kept: it leaves out what the couplings do.
    * - With the mended preset, keep_typical read 75.0 to 79.7 % at fs_hot,
        and the ramp driver's 16-unit preset left VG still moving 19.9 mV
        over the last 30 ns of ARM at sf_cold, k = 15; ramp_time_fastest read
@@ -155,3 +167,53 @@ except where an entry names them. The later entries name theirs.
        ramp_time_fastest 0.290 us at worst (met) and preset drift 5.7 mV at
        worst (ss_cold, against 5 mV). keep_typical at fs_hot read 76.2 to
        81.6 %, still missed. Both misses are pending items.
+   * - keep_typical at fs_hot, attempt 2 and its variants. Each variant
+       ran in a copy of the tree with ``signoff sim signoff/isaprint.toml
+       stability --corner fs_hot --samples 2`` (schematic array, seeds 1
+       and 2): access devices at L = 0.3 um, 76.2 to 80.9 %; pull-downs at
+       w = 1.26 um, 85.9 to 86.7 %; pull-downs at w = 2.1 um, 95.7 %.
+     - The power-up state follows a weighted sum of the pull-up pair's and
+       the pull-down pair's threshold offsets, and the weights move with the
+       corner: at fs_hot the fast NMOS decide the cells near 70 mV of VVDD.
+       With pull-downs of 0.84 x 0.15 um the NMOS pair spread 9.5 mV (sigma,
+       from the kit's mismatch coefficients) against 23 mV for the minimum
+       pull-ups, enough for a quarter of the cells to change sides.
+     - Pull-downs of 2.1 um (Wp / Wn = 1/5, the best 6T sizing of Design
+       methodology for reliable 6T and 8T SRAM PUFs, sections 4.3 and
+       4.4.1) spread 6 mV, so the pull-ups decide everywhere. The cell and
+       its layout are 2.52 um wider. The same command at ss_cold, sf_cold
+       and ff_hot gave 94.5 to 96.9, 95.3 to 98.0 and 97.7 to 98.0 %; on
+       the extracted array (the layout key in the macro's configuration)
+       91.4 to 97.3 % at the four corners. Met.
+   * - preset_settled_slowest at ss_cold, attempt 2. A ramp bias with a
+       PMOS mirror of 1 um x 0.5 um in place of 4 um x 1 um gave 2.7 to
+       12.9 mV (``signoff sim signoff/isaprint.toml stability --corner
+       ss_cold --samples 2``, 2.1 um pull-downs).
+     - The bias was not the limit. A 1 ns waveform of the seed 1 corner
+       deck (copied from the run folder, not committed) showed VG slewing
+       down from VDD on the OTA's tail for the first 100 ns of ARM, then
+       losing the tail's headroom when IRAMP woke and pulled REP down by
+       0.1 V, and still 10 mV from REP 30 ns before START.
+     - The tail copies its bias sixteen times instead of eight, at the
+       same current density: 0.34 to 0.49 mV with the same command. Doubling
+       the bias diode instead (same tail current, half the density) gave 9.5
+       to 16.4 mV. The later runs of the stability bench named in this list
+       and the next entry met it at every corner (0.27 to 0.97 mV); CI's
+       run is in the README.
+   * - ramp_time_fastest read 0.2990 us at fs_hot on the extracted array
+       with the 2.1 um pull-downs (``signoff sim signoff/isaprint.toml ramp
+       stability --corner ff_hot,fs_hot --samples 2``), against 0.3.
+     - At k = 0 the always-on unit alone carries the array's charging
+       current, so VG drifts further during the ramp than at k = 15, and
+       the wider pull-downs add to the charge.
+     - The always-on unit's Miller capacitor is 7.3 um square (111 fF)
+       instead of 7.7 um: 0.2277 to 0.2720 us at sf_cold and fs_hot (same
+       command at fs_hot,sf_cold), T_15 3.50 to 4.45 us in the stability
+       bench, T_7 / T_15 0.498.
+   * - Three evaluate runs of ``make crossings`` were killed by the kernel
+       for memory while a ``signoff run signoff/isaprint.toml -j 8`` was
+       started beside them (twelve whole-circuit simulations at once).
+     - Each whole-circuit simulation holds about 2.3 GB (``ps``, and
+       /usr/bin/time -v on the evaluate bench), and the machine has 23 GB.
+     - The crossings were run again alone. ``make test`` runs ``signoff
+       run -j 7``; the memory that CI's run reached is in the README.

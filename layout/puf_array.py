@@ -42,16 +42,16 @@ LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5)}
 # by 180 degrees, which gives the QB half. A mirror about one axis is not used
 # because Q's and QB's cross wires would then meet on that axis. Cells meet
 # their neighbours mirrored, so each cell edge sees its own mirror image.
-HALF_WIDTH  = 2.555
+HALF_WIDTH  = 3.815
 HALF_HEIGHT = 1.82
 CUT         = 0.17              # licon, mcon
 VIA_CUT     = 0.15
 
 # device columns of the Q half
-N_LEFT, N_RIGHT = -2.32, -1.48  # pull-down diffusion, w = 0.84
-ACCESS_RIGHT    = -1.90         # access diffusion, w = 0.42, on the same strip
+N_LEFT, N_RIGHT = -3.58, -1.48  # pull-down diffusion, w = 2.1
+ACCESS_RIGHT    = -3.16         # access diffusion, w = 0.42, on the same strip
 P_LEFT, P_RIGHT = -0.96, -0.54  # pull-up diffusion, w = 0.42
-BIT_X           = -2.11         # bit-line contact and metal
+BIT_X           = -3.37         # bit-line contact and metal
 SOURCE_X        = -1.69         # pull-down contacts and substrate tap
 PULL_UP_X       = -0.75         # pull-up contacts and VVDD metal
 CROSS_X         = -0.35         # Q riser to the QB half's gate
@@ -68,7 +68,7 @@ TAP_BOTTOM, TAP_TOP  = 1.23, 1.64
 TAP_Y                = 1.435
 VSS_BAND             = 0.545    # met2 from the cell edge, on the tap's via
 LENGTH               = 0.15
-POLY_END             = 2.45     # gate ends, 0.105 inside the cell edge
+POLY_END             = 3.71     # gate ends, 0.105 inside the cell edge
 LABEL_X              = -1.20    # on Q's local interconnect
 
 

@@ -7,17 +7,20 @@
 .subckt bitcell VVDD VSS WL BL BLB
 
 * cross-coupled pair
-* Minimum pull-ups give the largest threshold spread, which the power-up state
-* needs. Pull-downs at twice the access width keep the read from flipping the
-* cell (Design methodology for reliable 6T and 8T SRAM PUFs, section 4.3:
-* unequal N and P sizing gives the more assured response).
+* Minimum pull-ups give the largest threshold spread (23 mV sigma); pull-downs
+* five times as wide spread 6 mV, a quarter of it, so the pull-ups' offset
+* decides the power-up state at every corner and not only
+* where the NMOS are slow (Design methodology for reliable 6T and 8T SRAM
+* PUFs, sections 4.3 and 4.4.1: the best 6T cell has Wp / Wn = 1/5). At
+* w = 0.84 the cells that fast NMOS decide at fs_hot kept their typical value
+* only 76 to 82 % of the time; the wide pull-downs also hold the read.
 XPL   Q   QB  VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR   QB  Q   VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNL   Q   QB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNR   QB  Q   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL   Q   QB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.1  l=0.15 ad=0.609  as=0.609  pd=4.78 ps=4.78
+XNR   QB  Q   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.1  l=0.15 ad=0.609  as=0.609  pd=4.78 ps=4.78
 
 * access
-* Minimum width, so the cell ratio is 2 and one cell still discharges a
+* Minimum width: the cell ratio is 5, and one cell still discharges a
 * 16-cell bit line in well under a cycle.
 XAL   BL  WL  Q    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAR   BLB WL  QB   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -33,9 +33,12 @@ XHEAD15  VVDD G4   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.4
 * Miller capacitors
 * ----------------------------------------------------------------------------
 * 7.7 um square is 124 fF. With the unit's gate-drain overlap and the slow
-* drift of VG during the ramp this sets T0 and T15 near 0.24 us and 3.9 us,
-* which leaves T0 room under 0.3 us at fs_hot. The bottom plate sits on VVDD, the quieter end.
-XMILLER0   VG   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+* drift of VG during the ramp this sets T15 near 3.9 us. The bottom plate
+* sits on VVDD, the quieter end.
+* The always-on unit is 7.3 um square (111 fF). At k = 0 it alone carries
+* the array's charging current, so VG drifts further than at k = 15, and at
+* 7.7 um T0 read 0.299 us at fs_hot on the extracted array, against 0.3.
+XMILLER0   VG   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
 XMILLER1   G1   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 XMILLER2   G2   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 XMILLER3   G2   VVDD sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7

@@ -85,61 +85,13 @@ Xsense15 VDD VSS SAE BL15 BLB15 D15 sense_amp
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Metal 1 and 2 at about 0.2 fF/um. The array pitch is about 3.5 um by 2.5 um,
-* so a word line is 60 um and a bit line 45 um, with the column periphery on
-* top. Control lines cross the 16 columns once (about 70 um).
+* Metal 1 and 2 at about 0.2 fF/um. Control lines cross the 16 columns once
+* (about 140 um). The word and bit lines inside the array come from its drawn
+* layout's extraction, and their short runs to the periphery are left out.
 Cvvdd  VVDD  VSS 60f
 Cvg    VG    VSS 15f
 Ciramp IRAMP VSS 10f
 Ciref  IREF  VSS 20f
-Cwl0   WL0   VSS 12f
-Cwl1   WL1   VSS 12f
-Cwl2   WL2   VSS 12f
-Cwl3   WL3   VSS 12f
-Cwl4   WL4   VSS 12f
-Cwl5   WL5   VSS 12f
-Cwl6   WL6   VSS 12f
-Cwl7   WL7   VSS 12f
-Cwl8   WL8   VSS 12f
-Cwl9   WL9   VSS 12f
-Cwl10  WL10  VSS 12f
-Cwl11  WL11  VSS 12f
-Cwl12  WL12  VSS 12f
-Cwl13  WL13  VSS 12f
-Cwl14  WL14  VSS 12f
-Cwl15  WL15  VSS 12f
-Cbl0   BL0   VSS 10f
-Cblb0  BLB0  VSS 10f
-Cbl1   BL1   VSS 10f
-Cblb1  BLB1  VSS 10f
-Cbl2   BL2   VSS 10f
-Cblb2  BLB2  VSS 10f
-Cbl3   BL3   VSS 10f
-Cblb3  BLB3  VSS 10f
-Cbl4   BL4   VSS 10f
-Cblb4  BLB4  VSS 10f
-Cbl5   BL5   VSS 10f
-Cblb5  BLB5  VSS 10f
-Cbl6   BL6   VSS 10f
-Cblb6  BLB6  VSS 10f
-Cbl7   BL7   VSS 10f
-Cblb7  BLB7  VSS 10f
-Cbl8   BL8   VSS 10f
-Cblb8  BLB8  VSS 10f
-Cbl9   BL9   VSS 10f
-Cblb9  BLB9  VSS 10f
-Cbl10  BL10  VSS 10f
-Cblb10 BLB10 VSS 10f
-Cbl11  BL11  VSS 10f
-Cblb11 BLB11 VSS 10f
-Cbl12  BL12  VSS 10f
-Cblb12 BLB12 VSS 10f
-Cbl13  BL13  VSS 10f
-Cblb13 BLB13 VSS 10f
-Cbl14  BL14  VSS 10f
-Cblb14 BLB14 VSS 10f
-Cbl15  BL15  VSS 10f
-Cblb15 BLB15 VSS 10f
 Cd0    D0    VSS 8f
 Cd1    D1    VSS 8f
 Cd2    D2    VSS 8f
@@ -156,8 +108,8 @@ Cd12   D12   VSS 8f
 Cd13   D13   VSS 8f
 Cd14   D14   VSS 8f
 Cd15   D15   VSS 8f
-Cpreb   PREB   VSS 15f
-Cblhold BLHOLD VSS 15f
-Csae    SAE    VSS 15f
+Cpreb   PREB   VSS 28f
+Cblhold BLHOLD VSS 28f
+Csae    SAE    VSS 28f
 
 .ends isaprint_core

@@ -58,13 +58,14 @@ XSTEERP   REP   PRESET  IRAMP VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.
 * ----------------------------------------------------------------------------
 * The bias must be up before IRAMP wakes, so it comes from a long PMOS with
 * its gate at VSS in PRESET rather than from IRAMP. The tail copies it
-* eight times.
+* sixteen times: at eight, VG slewed from VDD for 100 of the 200 ns of ARM at
+* ss_cold and was still 10 mV from REP 30 ns before START.
 XBIASP    NB    PREB    VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XBIASD    NB    NB      VSS  VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.5  ad=0.435  as=0.435  pd=3.58  ps=3.58
 XBIASCLR  NB    PREB    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * Wide for gm/ID near 15 and a saturation voltage under 0.1 V, because the
 * tail keeps only 0.15 V under the pair at ss_cold.
-XTAIL     TAIL  NB      VSS  VSS sky130_fd_pr__nfet_01v8     w=12   l=0.5  ad=3.48   as=3.48   pd=24.58 ps=24.58
+XTAIL     TAIL  NB      VSS  VSS sky130_fd_pr__nfet_01v8     w=24   l=0.5  ad=6.96   as=6.96   pd=48.58 ps=48.58
 
 * ----------------------------------------------------------------------------
 * Buffer

@@ -25,7 +25,7 @@ def test_split_probe_file_is_current():
 
 def test_split_probe_reads_both_nodes_of_the_cell_it_names():
     text = make_probes.split_probes()
-    assert "Bpart_r03c11 part_r03c11 0 v=abs(v(xarray.xr03c11.q)-v(xarray.xr03c11.qb))" in text
+    assert "Bpart_r03c11 part_r03c11 0 v=abs(v(xarray.xr03c11_q)-v(xarray.xr03c11_qb))" in text
     assert ".meas tran vpart_r15c15 find v(vvdd) when v(part_r15c15)=0.02 rise=1 td=t_start" in text
     assert text.count(".meas tran part_") == 256
 

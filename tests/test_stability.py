@@ -8,7 +8,7 @@ def test_deck_probes_every_cell_after_fullon():
     text = stability.deck(".param vdd=1.62\n", "/tmp/cells.spice")
     assert text.count(".meas tran state_") == 256
     assert text.count(".meas tran split_") == 256
-    assert "state_r15c15 find v(xarray.xr15c15.q)" in text
+    assert "state_r15c15 find v(xarray.xr15c15_q)" in text
     # FULLON at 0.7 us + 84 cycles, states 100 ns later
     assert "at=5.0e-06" in text or "at=5e-06" in text
     assert text.rstrip().endswith(".end")

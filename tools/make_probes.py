@@ -18,7 +18,7 @@ PART = 0.02
 
 
 def cell(row, column):
-    return f"{CORE}.xarray.xr{row:02d}c{column:02d}.q"
+    return f"{CORE}.xarray.xr{row:02d}c{column:02d}_q"
 
 
 def probes():
@@ -66,7 +66,7 @@ def split_probes(array="xarray", vvdd="vvdd"):
         for column in range(COLUMNS):
             name = f"r{row:02d}c{column:02d}"
             cell = f"{array}.x{name}"
-            lines.append(f"Bpart_{name} part_{name} 0 v=abs(v({cell}.q)-v({cell}.qb))")
+            lines.append(f"Bpart_{name} part_{name} 0 v=abs(v({cell}_q)-v({cell}_qb))")
             lines.append(f".meas tran part_{name} when v(part_{name})={PART} rise=1 td=t_start")
             lines.append(f".meas tran vpart_{name} find v({vvdd}) when v(part_{name})={PART} rise=1 td=t_start")
     return "\n".join(lines) + "\n"

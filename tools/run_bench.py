@@ -15,7 +15,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["bitcell", "puf_array", "header", "ramp_driver", "ramp_bias", "row_decoder", "wl_driver", "precharge", "sense_amp"]
+BLOCKS = ["header", "ramp_driver", "ramp_bias", "row_decoder", "wl_driver", "precharge", "sense_amp"]
+# The array is the extraction of its drawn layout (make extract), as sign-off
+# simulates it, so that probes and mismatch draws match sign-off's runs.
+ARRAY = ROOT / "build" / "extracted" / "puf_array.spice"
 CORNERS = {
     "tt": ("tt", 1.80, 27, None),
     "ss_cold": ("ss", 1.62, -40, "high"),
@@ -69,7 +72,9 @@ def header(corner, seed):
 
 
 def blocks():
-    return [f".include {ROOT}/spice/{block}.spice" for block in BLOCKS]
+    if not ARRAY.exists():
+        raise RuntimeError(f"{ARRAY} is missing: run make extract")
+    return [f".include {ARRAY}", *(f".include {ROOT}/spice/{block}.spice" for block in BLOCKS)]
 
 
 def deck(bench, corner, seed, extra):

@@ -97,86 +97,92 @@ sequencer's cells alone near 1.2 uA (design review of the plan, finding
 R13); that figure is the plan's and was not run here.
 
 The drawn array (doc/puf_array_layout.png, made by layout/puf_array_png.py)
-is 93.6 um by 67.1 um with its ring of dummy cells, 6,281 um2 as signoff
-reports it (puf_array.area_um2), or 5.11 um by 3.64 um a cell. The test chip
-of the power-up control thesis (Power-up control techniques for reproducible
-SRAM PUFs, section 4.1) gives 17,181 um2 for its 256-bit array with readout
-and power gates in 180 nm, of which the power control takes 2,158 um2. Its
-own sign-off, `signoff run signoff/puf_array.toml -j 2`, ended SIGNOFF PASS:
-no DRC error in KLayout or Magic, LVS matched 1,536 devices and 50 ports, and
-its one row, the ones fraction of one power-up of the extracted array on a
-4 us ramp through 1 kohm, read 49.6 and 60.2 % at tt, 51.6 and 60.2 % at
-ss_cold and 47.3 and 60.9 % at ff_hot (seeds 1 and 2). The benches of the
-macro still simulate the schematic array (pending item layout_in_macro).
+is 138.9 um by 67.1 um with its ring of dummy cells, 9,326 um2 as signoff
+reports it (puf_array.area_um2, `signoff run signoff/puf_array.toml --only
+drawn`), or 7.63 um by 3.64 um a cell, whose pull-downs are 2.1 um wide. The
+test chip of the power-up control thesis (Power-up control techniques for
+reproducible SRAM PUFs, section 4.1) gives 17,181 um2 for its 256-bit array
+with readout and power gates in 180 nm, of which the power control takes
+2,158 um2. The array's own sign-off, `signoff run signoff/puf_array.toml`,
+is part of CI; its figures are in the table of CI's run below.
 
-`make crossings` (tools/crossings.py, seed 1, schematic) ran the ramp, stability and
-evaluate benches once at the four crossings that the locked corners leave out:
-ss_cold_1v98 (ss, -40 C, 1.98 V, cap high), ff_hot_1v62 (ff, 85 C, 1.62 V,
-cap low), ff_hot_cap_high (ff, 85 C, 1.98 V, cap high) and ss_cold_cap_low
-(ss, -40 C, 1.62 V, cap low). Every run finished, and five ramp-time figures
-missed, all listed in signoff/pending. I_R is fixed, so T_k follows C_U VDD
-(design review, finding C4), while the split slopes stayed within their
-rows at every crossing.
+The macro's benches simulate Magic's extraction of the drawn array
+(capacitance only, with its coupling capacitors), on ngspice's KLU solver:
+one evaluation on that netlist took 50 minutes on the default solver and 17
+on KLU, each beside other runs (design failures list).
+
+`make crossings` (tools/crossings.py, seed 1, extracted array, at the commit
+that brought this text) ran the ramp, stability and evaluate benches once at
+the four crossings that the locked corners leave out: ss_cold_1v98 (ss,
+-40 C, 1.98 V, cap high), ff_hot_1v62 (ff, 85 C, 1.62 V, cap low),
+ff_hot_cap_high (ff, 85 C, 1.98 V, cap high) and ss_cold_cap_low (ss, -40 C,
+1.62 V, cap low). Every run finished, and five ramp-time figures missed, all
+listed in signoff/pending. I_R is fixed, so T_k follows C_U VDD (design
+review, finding C4), while the split slopes stayed within their rows at
+every crossing.
 
 | crossing | figure | value | limit | verdict |
 |---|---|---|---|---|
-| ss_cold_1v98 | ramp.ramp_us | 0.3143 | 0.2 to 0.3 | missed |
-| ss_cold_1v98 | ramp.slope_ratio | 0.9789 | 0.67 to 1.5 | met |
-| ss_cold_1v98 | stability.ramp_us | 4.754 | 3.2 to 4.8 | met |
-| ss_cold_1v98 | stability.slope_ratio | 0.9584 | 0.67 to 1.5 | met |
-| ss_cold_1v98 | stability.t7_over_t15 | 0.5043 | 0.45 to 0.55 | met |
+| ss_cold_1v98 | ramp.ramp_us | 0.2853 | 0.2 to 0.3 | met |
+| ss_cold_1v98 | ramp.slope_ratio | 0.9593 | 0.67 to 1.5 | met |
+| ss_cold_1v98 | stability.ramp_us | 4.706 | 3.2 to 4.8 | met |
+| ss_cold_1v98 | stability.slope_ratio | 0.9533 | 0.67 to 1.5 | met |
+| ss_cold_1v98 | stability.t7_over_t15 | 0.5037 | 0.45 to 0.55 | met |
 | ss_cold_1v98 | evaluate.ones_pct | 48.44 | 35 to 65 | met |
 | ss_cold_1v98 | evaluate.bits_correct | 256 | 256 to  | met |
 | ss_cold_1v98 | evaluate.readout_us | 7.075 |  to 8 | met |
-| ss_cold_1v98 | evaluate.vvdd_fullon_pct | 88.04 | 70 to  | met |
-| ss_cold_1v98 | evaluate.vvdd_low_margin_mv | 72.97 | 0 to  | met |
-| ss_cold_1v98 | evaluate.vvdd_high_margin_mv | 98.99 | 0 to  | met |
-| ff_hot_1v62 | ramp.ramp_us | 0.2227 | 0.2 to 0.3 | met |
-| ff_hot_1v62 | ramp.slope_ratio | 0.8563 | 0.67 to 1.5 | met |
-| ff_hot_1v62 | stability.ramp_us | 3.183 | 3.2 to 4.8 | missed |
-| ff_hot_1v62 | stability.slope_ratio | 1.118 | 0.67 to 1.5 | met |
-| ff_hot_1v62 | stability.t7_over_t15 | 0.5013 | 0.45 to 0.55 | met |
-| ff_hot_1v62 | evaluate.ones_pct | 48.05 | 35 to 65 | met |
+| ss_cold_1v98 | evaluate.vvdd_fullon_pct | 88.93 | 70 to  | met |
+| ss_cold_1v98 | evaluate.vvdd_low_margin_mv | 38.24 | 0 to  | met |
+| ss_cold_1v98 | evaluate.vvdd_high_margin_mv | 93.72 | 0 to  | met |
+| ff_hot_1v62 | ramp.ramp_us | 0.2121 | 0.2 to 0.3 | met |
+| ff_hot_1v62 | ramp.slope_ratio | 0.8884 | 0.67 to 1.5 | met |
+| ff_hot_1v62 | stability.ramp_us | 3.112 | 3.2 to 4.8 | missed |
+| ff_hot_1v62 | stability.slope_ratio | 1.018 | 0.67 to 1.5 | met |
+| ff_hot_1v62 | stability.t7_over_t15 | 0.5 | 0.45 to 0.55 | met |
+| ff_hot_1v62 | evaluate.ones_pct | 50.39 | 35 to 65 | met |
 | ff_hot_1v62 | evaluate.bits_correct | 256 | 256 to  | met |
 | ff_hot_1v62 | evaluate.readout_us | 7.075 |  to 8 | met |
-| ff_hot_1v62 | evaluate.vvdd_fullon_pct | 99.83 | 70 to  | met |
-| ff_hot_1v62 | evaluate.vvdd_low_margin_mv | 79.56 | 0 to  | met |
-| ff_hot_1v62 | evaluate.vvdd_high_margin_mv | 98.13 | 0 to  | met |
-| ff_hot_cap_high | ramp.ramp_us | 0.3361 | 0.2 to 0.3 | missed |
-| ff_hot_cap_high | ramp.slope_ratio | 0.8367 | 0.67 to 1.5 | met |
-| ff_hot_cap_high | stability.ramp_us | 4.956 | 3.2 to 4.8 | missed |
-| ff_hot_cap_high | stability.slope_ratio | 1.23 | 0.67 to 1.5 | met |
-| ff_hot_cap_high | stability.t7_over_t15 | 0.4992 | 0.45 to 0.55 | met |
-| ff_hot_cap_high | evaluate.ones_pct | 47.66 | 35 to 65 | met |
+| ff_hot_1v62 | evaluate.vvdd_fullon_pct | 99.93 | 70 to  | met |
+| ff_hot_1v62 | evaluate.vvdd_low_margin_mv | 40.36 | 0 to  | met |
+| ff_hot_1v62 | evaluate.vvdd_high_margin_mv | 88.99 | 0 to  | met |
+| ff_hot_cap_high | ramp.ramp_us | 0.3109 | 0.2 to 0.3 | missed |
+| ff_hot_cap_high | ramp.slope_ratio | 0.8591 | 0.67 to 1.5 | met |
+| ff_hot_cap_high | stability.ramp_us | 4.876 | 3.2 to 4.8 | missed |
+| ff_hot_cap_high | stability.slope_ratio | 1.086 | 0.67 to 1.5 | met |
+| ff_hot_cap_high | stability.t7_over_t15 | 0.4986 | 0.45 to 0.55 | met |
+| ff_hot_cap_high | evaluate.ones_pct | 49.61 | 35 to 65 | met |
 | ff_hot_cap_high | evaluate.bits_correct | 256 | 256 to  | met |
 | ff_hot_cap_high | evaluate.readout_us | 7.075 |  to 8 | met |
-| ff_hot_cap_high | evaluate.vvdd_fullon_pct | 88.33 | 70 to  | met |
-| ff_hot_cap_high | evaluate.vvdd_low_margin_mv | 72.81 | 0 to  | met |
-| ff_hot_cap_high | evaluate.vvdd_high_margin_mv | 97.85 | 0 to  | met |
-| ss_cold_cap_low | ramp.ramp_us | 0.2086 | 0.2 to 0.3 | met |
-| ss_cold_cap_low | ramp.slope_ratio | 1.005 | 0.67 to 1.5 | met |
-| ss_cold_cap_low | stability.ramp_us | 3.07 | 3.2 to 4.8 | missed |
-| ss_cold_cap_low | stability.slope_ratio | 0.9747 | 0.67 to 1.5 | met |
-| ss_cold_cap_low | stability.t7_over_t15 | 0.5014 | 0.45 to 0.55 | met |
-| ss_cold_cap_low | evaluate.ones_pct | 47.66 | 35 to 65 | met |
+| ff_hot_cap_high | evaluate.vvdd_fullon_pct | 88.78 | 70 to  | met |
+| ff_hot_cap_high | evaluate.vvdd_low_margin_mv | 21.22 | 0 to  | met |
+| ff_hot_cap_high | evaluate.vvdd_high_margin_mv | 87.22 | 0 to  | met |
+| ss_cold_cap_low | ramp.ramp_us | 0.1968 | 0.2 to 0.3 | missed |
+| ss_cold_cap_low | ramp.slope_ratio | 1.015 | 0.67 to 1.5 | met |
+| ss_cold_cap_low | stability.ramp_us | 3.001 | 3.2 to 4.8 | missed |
+| ss_cold_cap_low | stability.slope_ratio | 0.9582 | 0.67 to 1.5 | met |
+| ss_cold_cap_low | stability.t7_over_t15 | 0.4983 | 0.45 to 0.55 | met |
+| ss_cold_cap_low | evaluate.ones_pct | 48.83 | 35 to 65 | met |
 | ss_cold_cap_low | evaluate.bits_correct | 256 | 256 to  | met |
 | ss_cold_cap_low | evaluate.readout_us | 7.075 |  to 8 | met |
 | ss_cold_cap_low | evaluate.vvdd_fullon_pct | 100 | 70 to  | met |
-| ss_cold_cap_low | evaluate.vvdd_low_margin_mv | 78.22 | 0 to  | met |
-| ss_cold_cap_low | evaluate.vvdd_high_margin_mv | 98.98 | 0 to  | met |
+| ss_cold_cap_low | evaluate.vvdd_low_margin_mv | 53.7 | 0 to  | met |
+| ss_cold_cap_low | evaluate.vvdd_high_margin_mv | 95.13 | 0 to  | met |
 
-`make montecarlo` (tools/montecarlo.py, schematic, k = 15) powered the array
-up for seeds 1 to 16 at the five corners. keep_pct compares each seed with
-the same seed at tt. fs_hot misses keep_typical for every seed, and ss_cold
-for some (pending item isaprint:spec:keep_typical).
+The runner's last line: `crossings: 5 figures missed, 0 runs failed`.
+
+`make montecarlo` (tools/montecarlo.py, k = 15, Magic's extraction of the
+array with its coupling capacitors, at the commit that brought this text)
+powered the array up for seeds 1 to 16 at the five corners, four runs at
+once. keep_pct compares each seed with the same seed at tt. Every seed kept
+at least 85 % of its cells at every corner.
 
 | corner | ones_pct least | mean | greatest | keep_pct least | mean | greatest | worst seed (keep) |
 |---|---|---|---|---|---|---|---|
-| tt | 44.9 | 50.0 | 57.4 | 100.0 | 100.0 | 100.0 | 1 |
-| ss_cold | 41.4 | 48.9 | 55.9 | 82.4 | 88.3 | 93.4 | 10 |
-| ff_hot | 44.5 | 50.3 | 57.8 | 90.6 | 94.0 | 96.1 | 11 |
-| sf_cold | 47.3 | 50.4 | 55.1 | 85.2 | 89.0 | 93.0 | 10 |
-| fs_hot | 47.7 | 50.1 | 54.3 | 72.7 | 78.1 | 81.6 | 14 |
+| tt | 44.9 | 50.1 | 54.3 | 100.0 | 100.0 | 100.0 | 1 |
+| ss_cold | 44.9 | 49.7 | 52.7 | 88.7 | 92.2 | 94.9 | 5 |
+| ff_hot | 44.1 | 50.0 | 54.7 | 95.7 | 97.8 | 99.2 | 11 |
+| sf_cold | 44.5 | 50.0 | 55.5 | 90.6 | 94.0 | 96.1 | 5 |
+| fs_hot | 44.5 | 50.1 | 54.7 | 94.5 | 96.4 | 98.0 | 11 |
 
 Each bench's time and peak memory, one run on this machine, are given below.
 Times are wall-clock with other runs beside it; memory is the largest
