@@ -221,7 +221,8 @@ for k = 15. Present figures are in the README, section 2.
        With the drawn array in, every transient deck uses ngspice's KLU
        solver (one evaluation on the extracted array: 50 minutes on the
        default solver, 17 on KLU), and ``make test`` runs ``signoff run
-       -j 7`` so that the simulations started together stay within 20 GB.
+       -j 7`` for the 20 GB budget; CI's run still reached 21.4 GB (README),
+       so C6's memory part stays open.
      - The README's bench table gives time and peak memory of each bench,
        and the time and memory of CI's run.
 

@@ -217,3 +217,10 @@ except where an entry names them. The later entries name theirs.
        /usr/bin/time -v on the evaluate bench), and the machine has 23 GB.
      - The crossings were run again alone. ``make test`` runs ``signoff
        run -j 7``; the memory that CI's run reached is in the README.
+   * - ramp_loop_stability gave no value at ff_hot in CI's run at commit
+       8bd542f (HOME=$(mktemp -d) bash .ci/run): the loop deck printed no
+       phase margin, while the other corners read 96.3 to 144.6 deg.
+     - Not found yet. The deck's operating point was reached only by gmin
+       stepping, with the extracted array of 2.1 um pull-downs in it, and
+       its loop gain then had no unity crossing from 1 kHz to 1 GHz.
+     - None yet: pending item isaprint:spec:ramp_loop_stability.

@@ -35,66 +35,60 @@ while PD is already low.
 
 ## 2 Results
 
-The rows below were run on the schematic netlists, with the array's
-schematic, at the commit that brought this table. Sample n runs with
-mismatch seed n, and each cell gives the values of seeds 1 and 2. The rows
-of the evaluate, energy, powerdown, core_leak and ramp_loop benches were not
-run again by hand after the ramp driver and the header changed. The `signoff
-run` of CI is their run, and figures from earlier designs are removed here.
+The rows below come from CI's run, `HOME=$(mktemp -d) bash .ci/run` in a
+clean clone of commit 8bd542f: every bench on Magic's extraction of the drawn
+array (capacitance only) and the schematics of the other blocks, at the five
+locked corners, seeds 1 and 2 where the row has samples. Each line is
+signoff's own text: the worst value, where it was, and the range over every
+run. Figures of earlier designs are removed from this README.
 
-The ramp, stability and abort benches read as below. The ff_hot column comes
-from `signoff sim signoff/isaprint.toml ramp stability abort --corner ff_hot
---samples 2`, the others from `signoff sim signoff/isaprint.toml ramp
-stability --corner tt,ss_cold,sf_cold,fs_hot --samples 2`. The abort rows at
-the other corners were last run before the segment switches and Miller units
-changed, so they are left to CI's run.
+| Row | Verdict | Worst value, limit and where; range over every run |
+|---|---|---|
+| ones_fraction | met | 48.0469 % (at least 35, at most 65) at fs_hot sample 2; 10 values from 48.047 to 50.781 |
+| keep_typical | met | 90.2344 % (at least 85) at ss_cold sample 1; 10 values from 90.234 to 100 |
+| hd_after_trim | open | there is no [[bench]] named model yet |
+| readout_time | met | 7.07542 us (at most 8) at sf_cold sample 2; 10 values from 7.0754 to 7.0754 |
+| powerdown_current | met | 38.7029 nA (at most 500) at ff_hot |
+| energy | met | 0.767459 nJ (at most 5) at tt sample 2; 2 values from 0.74785 to 0.76746 |
+| model_agreement | open | there is no [[bench]] named agreement yet |
+| ramp_time_slowest | met | 3.50382 us (at least 3.2, at most 4.8) at sf_cold sample 1; 10 values from 3.5038 to 4.4503 |
+| ramp_time_fastest | met | 0.227761 us (at least 0.2, at most 0.3) at sf_cold sample 1; 10 values from 0.22776 to 0.27197 |
+| function_typical | met | 256 bits (at least 256) at tt sample 1; 2 values from 256 to 256 |
+| function_every_corner | met | 256 bits (at least 256) at tt sample 1; 10 values from 256 to 256 |
+| ramp_loop_stability | FAILED | 1 of 5 runs gave no value: at ff_hot, no line 'phase_margin_deg = number' was printed (only: none); see build/signoff/isaprint/spec/ramp_loop/ff_hot/run.log |
+| logic_bench | open | there is no [[bench]] named logic yet |
+| logic_reset | open | there is no [[bench]] named logic yet |
+| flow_setup_slack | open | there is no [[bench]] named flow yet |
+| flow_hold_slack | open | there is no [[bench]] named flow yet |
+| flow_violations | open | there is no [[bench]] named flow yet |
+| vvdd_at_fullon | met | 96.0102 % (at least 70) at fs_hot sample 2; 10 values from 96.01 to 99.997 |
+| vvdd_above_vss | met | 21.0766 mV (at least 0) at ff_hot sample 1; 10 values from 21.077 to 53.827 |
+| vvdd_held_in_arm | met | 96.6383 mV (at least 0) at ff_hot sample 1; 10 values from 96.638 to 98.304 |
+| vvdd_below_vdd | met | 87.0696 mV (at least 0) at ff_hot sample 2; 10 values from 87.07 to 95.141 |
+| split_slope_fastest | met | 0.810121 (at least 0.67, at most 1.5) at fs_hot sample 2; 10 values from 0.81012 to 1.0317 |
+| split_slope_slowest | met | 0.964246 (at least 0.67, at most 1.5) at ss_cold sample 2; 10 values from 0.96425 to 1.0773 |
+| preset_error_fastest | met | 172.417 mV (at least -25, at most 250) at ff_hot sample 1; 10 values from 136.68 to 172.42 |
+| preset_error_slowest | met | -8.859 mV (at least -25, at most 50) at fs_hot sample 2; 10 values from -8.859 to 3.5477 |
+| preset_settled_fastest | met | 0.323424 mV (at most 5) at ss_cold sample 2; 10 values from 0.25187 to 0.32342 |
+| preset_settled_slowest | met | 0.9746 mV (at most 5) at sf_cold sample 2; 10 values from 0.2165 to 0.9746 |
+| ramp_time_middle | met | 0.497703 (at least 0.45, at most 0.55) at ss_cold sample 2; 10 values from 0.4977 to 0.50061 |
+| fullon_above_vss | met | 1597.19 mV (at least 0) at sf_cold sample 2; 10 values from 1597.2 to 1992.4 |
+| fullon_below_vdd | met | 98.2331 mV (at least 0) at tt sample 1; 10 values from 98.233 to 100.09 |
+| abort_vvdd_back | met | 17.8338 ns (at most 100) at sf_cold sample 1; 10 values from 4.8221 to 17.834 |
+| abort_above_vss | met | 99.9845 mV (at least 0) at fs_hot sample 1; 10 values from 99.984 to 100.01 |
+| abort_below_vdd | met | 720.009 mV (at least 0) at sf_cold sample 1; 10 values from 720.01 to 1084 |
+| core_powerdown_current | met | 9.75212 nA (at most 300) at ff_hot |
 
-| Row                    | Limit          | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| keep_typical | at least 85 % | 100 | 87.11 to 88.67 | 92.58 to 94.53 | 88.67 to 89.84 | 76.17 to 81.64 |
-| ramp_time_fastest | 0.2 to 0.3 us | 0.2562 to 0.2575 | 0.2655 to 0.2665 | 0.2603 to 0.2618 | 0.2406 to 0.2415 | 0.2886 to 0.2904 |
-| split_slope_fastest | 0.67 to 1.5 | 0.9914 to 0.9924 | 1.002 to 1.004 | 0.8378 to 0.8409 | 1.009 to 1.011 | 0.7814 to 0.7844 |
-| split_slope_slowest | 0.67 to 1.5 | 0.9906 to 0.9911 | 0.9812 to 0.9819 | 1.203 to 1.242 | 0.9815 to 0.9822 | 1.046 to 1.063 |
-| preset_error_fastest | -25 to 250 mV | 146.8 to 156 | 132.8 to 142.3 | 166.5 to 175.6 | 129.2 to 138.7 | 154.5 to 163.5 |
-| preset_error_slowest | -25 to 50 mV | -7.538 to 1.63 | -5.385 to 4.886 | -9.633 to -0.442 | -5.904 to 3.794 | -9.796 to -0.831 |
-| preset_settled_fastest | at most 5 mV | 0.2834 to 0.2841 | 0.4036 to 0.4182 | 0.3153 to 0.3158 | 0.289 to 0.3027 | 0.2926 to 0.2943 |
-| preset_settled_slowest | at most 5 mV | 0.338 to 0.386 | 1.257 to 5.728 | 0.407 to 0.436 | 0.1768 to 1.026 | 0.244 to 0.494 |
-| ramp_time_middle | 0.45 to 0.55 | 0.5039 to 0.5039 | 0.5011 to 0.5011 | 0.5006 to 0.5008 | 0.5014 to 0.5015 | 0.4998 to 0.5 |
-| fullon_above_vss | at least 0 mV | 1784 to 1784 | 1613 to 1614 | 1895 to 1897 | 1593 to 1594 | 1941 to 1942 |
-| fullon_below_vdd | at least 0 mV | 96.03 to 96.06 | 95.59 to 95.97 | 97.47 to 97.68 | 96.07 to 96.1 | 96.37 to 96.48 |
-| abort_vvdd_back | at most 100 ns |  |  | 4.932 to 5.05 |  |  |
-| abort_above_vss | at least 0 mV |  |  | 100 to 100 |  |  |
-| abort_below_vdd | at least 0 mV |  |  | 859.3 to 871.7 |  |  |
-
-The rows of the other benches read as below in the `signoff run` of CI
-(`HOME=$(mktemp -d) bash .ci/run` in a clean clone of commit c7c73fe,
-schematic array, seeds 1 and 2 where the row has samples).
-
-| Row                    | Limit          | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| function_every_corner  | 256 bits       | 256 | 256 | 256 | 256 | 256 |
-| ones_fraction          | 35 to 65 %     | 43.75 to 47.66 | 44.53 to 48.44 | 45.7 to 48.05 | 46.09 to 48.44 | 47.27 to 48.44 |
-| readout_time           | at most 8 us   | 7.075 | 7.075 | 7.075 | 7.075 | 7.075 |
-| ramp_time_slowest      | 3.2 to 4.8 us  | 3.84 to 3.861 | 4 to 4.022 | 3.842 to 3.865 | 3.569 to 3.588 | 4.427 to 4.459 |
-| vvdd_at_fullon         | at least 70 %  | 99.9 to 99.95 | 99.83 to 99.93 | 99.8 to 99.94 | 99.97 to 99.98 | 96.91 to 97.71 |
-| vvdd_above_vss         | at least 0 mV  | 78.49 to 78.77 | 78.02 to 79.37 | 72.07 to 72.68 | 78.83 to 79.42 | 76.8 to 76.98 |
-| vvdd_held_in_arm       | at least 0 mV  | 93.92 to 94.2 | 95.75 to 96.19 | 93.41 to 93.95 | 96.41 to 96.43 | 92.93 to 92.97 |
-| vvdd_below_vdd         | at least 0 mV  | 98.88 to 98.9 | 98.87 to 98.98 | 97.84 to 97.87 | 98.71 to 98.76 | 98.73 to 98.78 |
-| abort_vvdd_back        | at most 100 ns | 7.712 to 8.002 | 14.03 to 14.52 | 4.932 to 5.05 | 16.85 to 17.2 | 4.78 to 4.926 |
-| abort_above_vss        | at least 0 mV  | 100 | 100 | 100 | 100 | 99.98 |
-| abort_below_vdd        | at least 0 mV  | 838.8 to 851.2 | 811 to 825.9 | 859.3 to 871.7 | 702.6 to 714.4 | 1047 to 1060 |
-| ramp_loop_stability    | at least 45 deg| 121.7 | 99.93 | 162 | 101.2 | 139.9 |
-| powerdown_current      | at most 500 nA |  |  | 39.06 |  |  |
-| core_powerdown_current | at most 300 nA |  |  | 9.696 |  |  |
-| energy                 | at most 5 nJ   | 0.7427 to 0.7452 |  |  |  |  |
-
-The same run gave the ramp and stability rows of the table above to the
-digit, and its verdicts were SIGNOFF OPEN for isaprint (25 of 34 spec items
-met, the 9 others all pending) and SIGNOFF PASS for puf_array, with every
-planted fault caught. The power-down figure comes from the transistor models
-at 85 C, as the row says. The kit's Liberty at ff_100C_1v95 puts the
-sequencer's cells alone near 1.2 uA (design review of the plan, finding
-R13); that figure is the plan's and was not run here.
+That run ended SIGNOFF FAIL for isaprint: 26 of 34 spec items met, seven
+open and pending (the model, agreement, logic and flow rows), and
+ramp_loop_stability failed at ff_hot, where the loop deck printed no phase
+margin; it read 123.4 deg at tt, 96.3 at ss_cold, 97.0 at sf_cold and 144.6
+at fs_hot. That item is now in signoff/pending with its reason, and CI has
+not been run again since. Both planted faults of isaprint were caught.
+signoff/puf_array.toml is in the same run (see below). The power-down
+figure comes from the transistor models at 85 C, as the row says; the kit's
+Liberty at ff_100C_1v95 puts the sequencer's cells alone near 1.2 uA (design
+review of the plan, finding R13), a figure of the plan that was not run here.
 
 The drawn array (doc/puf_array_layout.png, made by layout/puf_array_png.py)
 is 138.9 um by 67.1 um with its ring of dummy cells, 9,326 um2 as signoff
@@ -103,8 +97,10 @@ drawn`), or 7.63 um by 3.64 um a cell, whose pull-downs are 2.1 um wide. The
 test chip of the power-up control thesis (Power-up control techniques for
 reproducible SRAM PUFs, section 4.1) gives 17,181 um2 for its 256-bit array
 with readout and power gates in 180 nm, of which the power control takes
-2,158 um2. The array's own sign-off, `signoff run signoff/puf_array.toml`,
-is part of CI; its figures are in the table of CI's run below.
+2,158 um2. In CI's run named above, `signoff run -j 7 signoff/puf_array.toml`
+ended SIGNOFF PASS: no DRC error in KLayout or Magic, LVS matched, extraction,
+its ones-fraction row 49.6 to 51.2 % at tt, ss_cold and ff_hot (seeds 1 and
+2), and the ring-column layout fault caught by LVS.
 
 The macro's benches simulate Magic's extraction of the drawn array
 (capacitance only, with its coupling capacitors), on ngspice's KLU solver:
@@ -186,30 +182,29 @@ at least 85 % of its cells at every corner.
 
 Each bench's time and peak memory, one run on this machine, are given below.
 Times are wall-clock with other runs beside it; memory is the largest
-resident size of one ngspice run (`/usr/bin/time -v`, or ngspice's own
-program size where noted).
+resident size of one ngspice run (`/usr/bin/time -v`, or `ps` during the
+run where noted). Rows marked "before" were measured on an earlier design
+(schematic array, default solver) and not again.
 
 | Bench      | One run               | Peak memory          | Measured by                                                              |
 |------------|-----------------------|----------------------|--------------------------------------------------------------------------|
-| evaluate   | 16.7 min              | 2.0 GB               | `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1`, driver of this commit, header before its last change |
-| energy     | about 18 min          | 2.0 GB and 1.8 GB at once | its two simulations run side by side: the evaluate deck, and the sequencer alone in 17.7 min (tt, seed 1, 10 ns step) |
-| powerdown  | 13.5 min              | 3.4 GB               | `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1`  |
-| stability  | about 3 min (three simulations of 0.7 to 1 min) | 1.4 GB | signoff sim, tt, 5 ns step                              |
-| ramp       | 1.3 to 1.5 min        | 1.3 GB (program size)| signoff sim at ff_hot                                                    |
-| abort      | 5 min                 | 1.5 GB (program size)| signoff sim at ff_hot                                                    |
-| core_leak  | 19 s                  | 1.9 GB (program size)| `python3 tools/run_bench.py bench/core_leak.sp --corner ff_hot --seed 1`  |
-| ramp_loop  | about 4 min           | not measured         | first-cut figure                                                         |
-| puf_array configuration | 5.7 min in all | 1.6 GB          | `/usr/bin/time -v signoff run signoff/puf_array.toml -j 2`               |
+| evaluate   | 16.9 min              | 2.34 GB              | `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1`, extracted array, KLU, eight runs at once |
+| energy     | two simulations side by side: the evaluate deck, and the sequencer alone (17.7 min before) | about 2.3 and 1.8 GB at once | from the evaluate row; the sequencer's figures are from before |
+| powerdown  | 13.5 min (before)     | 3.4 GB (before)      | `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1`  |
+| stability  | three simulations, 41.8 s for the tt power-up | 1.7 GB (`ps`) | signoff sim at tt, KLU; `ps` during `make montecarlo`       |
+| ramp       | 1.8 min               | not measured         | signoff sim at tt                                                         |
+| abort      | 4.4 to 4.7 min        | not measured         | signoff sim at tt                                                         |
+| core_leak  | 16 to 21 s            | not measured         | signoff sim at tt                                                         |
+| ramp_loop  | 2.8 to 4.7 min        | 3.45 GB (`ps`)       | signoff sim at tt                                                         |
 
-The minutes set in signoff/isaprint.toml are 40 for evaluate, 60 for energy
-and powerdown, 30 for stability, 20 for abort and 10 for the others. With
-eight runs at once, the largest set that `signoff run` can start together
-(powerdown, energy's two simulations and five evaluate runs) comes to about
-17 GB by the table above. The CI run named above took 48.5 minutes on 8
-cores. The memory in use on the machine, read once a minute during it
-(`free -m`), peaked at 23.1 GB, above the 20 GB budget: the two energy
-samples ran four simulations (7.5 GB) beside powerdown and the evaluate
-runs. No run was killed. A lower `-j` for `signoff run` has not been tried.
+CI's run named above took 53.7 minutes on 8 cores (`.ci/run` exited with
+status 2, because isaprint ended SIGNOFF FAIL). The memory in use on the
+machine, read every 10 s during it (`free -m`), peaked at 21.4 GB at minute
+34, with nine ngspice runs at once: the two energy samples ran four
+simulations beside the other five runs of `-j 7`. That is above the 20 GB
+budget; no run was killed. Six runs at once, or the energy bench's two
+simulations one after the other, would keep within it, and neither has been
+tried in CI.
 
 ## 3 Sign-off
 
