@@ -220,7 +220,14 @@ except where an entry names them. The later entries name theirs.
    * - ramp_loop_stability gave no value at ff_hot in CI's run at commit
        8bd542f (HOME=$(mktemp -d) bash .ci/run): the loop deck printed no
        phase margin, while the other corners read 96.3 to 144.6 deg.
-     - Not found yet. The deck's operating point was reached only by gmin
-       stepping, with the extracted array of 2.1 um pull-downs in it, and
-       its loop gain then had no unity crossing from 1 kHz to 1 GHz.
-     - None yet: pending item isaprint:spec:ramp_loop_stability.
+     - The deck's operating point, reached only by gmin stepping, left the
+       cells of the frozen ramp at their trip points, where the 2.1 um
+       pull-downs draw crowbar current at ff, 85 C; that load on VVDD kept
+       the loop gain under 0 dB from 1 kHz to 1 GHz. The same run folder's
+       deck, run again by hand, gave the same miss.
+     - Attempt 1, not committed: nodesets that start every cell latched,
+       as on the ramp. The CI run folder's deck with them read 101.4 deg at
+       k = 0 and 98.5 deg at k = 15 at ff_hot, and so did `signoff sim
+       signoff/isaprint.toml ramp_loop --corner ff_hot,tt` at ff_hot; at tt
+       the operating point was still in gmin stepping after 9.6 minutes and
+       the run was stopped. Pending item isaprint:spec:ramp_loop_stability.

@@ -83,8 +83,8 @@ That run ended SIGNOFF FAIL for isaprint: 26 of 34 spec items met, seven
 open and pending (the model, agreement, logic and flow rows), and
 ramp_loop_stability failed at ff_hot, where the loop deck printed no phase
 margin; it read 123.4 deg at tt, 96.3 at ss_cold, 97.0 at sf_cold and 144.6
-at fs_hot. That item is now in signoff/pending with its reason, and CI has
-not been run again since. Both planted faults of isaprint were caught.
+at fs_hot. That item is in signoff/pending with its reason and one attempt
+(design failures list), and CI has not been run again since. Both planted faults of isaprint were caught.
 signoff/puf_array.toml is in the same run (see below). The power-down
 figure comes from the transistor models at 85 C, as the row says; the kit's
 Liberty at ff_100C_1v95 puts the sequencer's cells alone near 1.2 uA (design
