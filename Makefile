@@ -11,7 +11,7 @@ STAMP     := build/.python-packages
 .PHONY: all deps layout extract fingerprint crossings montecarlo test tables clean
 
 all: build/isaprint_seq.vvp build/isaprint_seq_gates.spice spice/puf_array.spice bench/array_probes.inc \
-     bench/split_probes.inc bench/header_split.inc
+     bench/split_probes.inc bench/latched_cells.inc bench/header_split.inc
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -46,7 +46,7 @@ build/isaprint_seq_gates.spice: build/isaprint_seq_gates.v tools/gates_to_spice.
 spice/puf_array.spice: tools/make_puf_array.py
 	$(PYTHON) tools/make_puf_array.py $@
 
-bench/array_probes.inc bench/split_probes.inc: tools/make_probes.py
+bench/array_probes.inc bench/split_probes.inc bench/latched_cells.inc: tools/make_probes.py
 	$(PYTHON) tools/make_probes.py $@
 
 bench/header_split.inc: tools/make_header_split.py spice/header.spice
@@ -78,9 +78,10 @@ crossings: all deps extract
 montecarlo: all deps extract
 	$(PYTHON) tools/montecarlo.py --jobs 6 --seeds 16
 
-# Seven runs at once, for a 20 GB budget: a whole-circuit simulation holds
-# about 2.3 GB, the energy bench runs two at once and the power-down bench
-# holds 3.4 GB (README, bench table, with the peak of CI's run).
+# Seven runs at once, for a 20 GB budget: each run is one ngspice at a time,
+# a whole-circuit simulation holds about 2.3 GB and the power-down bench
+# 3.4 GB, so seven stay under 18 GB (README, bench table, with the peak of
+# CI's run).
 test: all deps extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \

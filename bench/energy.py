@@ -13,7 +13,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,12 +95,11 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
-        # The two simulations share nothing, so they run side by side, one
-        # thread each, to keep the bench within the time of the longer one.
-        with ThreadPoolExecutor(2) as pool:
-            runs = [pool.submit(simulate, folder, name, header, netlist, body, window)
-                    for name, body in (("core", whole_circuit()), ("sequencer", sequencer_alone(en_fall)))]
-            (core, vdd), (sequencer, _) = [run.result() for run in runs]
+        # The two simulations run one after the other: side by side, the two
+        # samples of this bench made four runs of about 2 GB each beside the
+        # other benches, and CI's memory went over its budget.
+        core, vdd = simulate(folder, "core", header, netlist, whole_circuit(), window)
+        sequencer, _ = simulate(folder, "sequencer", header, netlist, sequencer_alone(en_fall), window)
     except (KeyError, OSError, SimulationError) as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1

@@ -8,10 +8,26 @@ ramp_loop: loop gain of the header Miller loop at k = 0 and k = 15
 * slope plus I_R through the Miller capacitors (2.9 pF at 7.2 V/us at k = 0,
 * 0.8 pF at 0.45 V/us at k = 15). The switch resistance between VG and the
 * gates of segments 1 to 4 is left out on the gate side.
+*
+* One array serves both loops, one after the other: a link of 1 mohm joins it
+* to the loop under test and one of 1 Tohm to the other, so the deck holds
+* the extracted array once (one copy takes about 2 GB). Its cells start
+* latched (latched_cells.inc), as on a ramp, where they part long before
+* VVDD reaches VDD/2.
+*
+* VG of the frozen point is found by the control section: a secant search on
+* the DC source behind VG until the current that VHOLD gives or takes is
+* under 1 nA, so the header carries the load and the array's own current. The
+* search runs on the logarithm of the header's current (VHEAD) against the
+* current that VVDD takes, which is near a straight line in VG from weak to
+* moderate inversion. A current-controlled servo in the netlist did this
+* before, but with latched cells its operating point took gmin stepping of
+* eight minutes and more.
 
 .param vdd=1.8
 .param iload0=22u iload15=1.4u
 .include $ROOT/bench/header_split.inc
+.include $ROOT/bench/latched_cells.inc
 
 Vpd     pd     0 0
 Vpreset preset 0 0
@@ -23,13 +39,20 @@ Vhigh   thigh  0 {vdd}
 Vdd     vdd    0 {vdd}
 
 * ----------------------------------------------------------------------------
+* The array, linked to one loop at a time
+* ----------------------------------------------------------------------------
+Xarray  vvdda 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 puf_array
+Rlink0  vvdda vvdd0  1m
+Rlink15 vvdda vvdd15 1e12
+
+* ----------------------------------------------------------------------------
 * Loop at k = 0
 * ----------------------------------------------------------------------------
-Xarray0  vvdd0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 puf_array
 Xbias0   vdd 0 iref0 pd iramp0 ramp_bias
 Xdriver0 vdd 0 pd preset start vg0 iramp0 ramp_driver
-Xheader0 vdd 0 vg0 gate0 vvdd0 tlow tlow tlow tlow fullon pd clamp header_split0
+Vhead0   vdd vddh0 0
+Xheader0 vddh0 0 vg0 gate0 vvdd0 tlow tlow tlow tlow fullon pd clamp header_split0
 Cvvdd0   vvdd0  0 60f
 Cvg0     vg0    0 15f
 Ciramp0  iramp0 0 10f
@@ -40,11 +63,10 @@ Cref0    iref0 0 1p
 * break: the injection drives the PMOS gates from the capacitor side
 Vbreak0  gate0 vg0 dc 0 ac 1
 
-* frozen ramp: VVDD and VG held through inductors that open above a few Hz,
-* VG by a servo that sets the header current to the load
-Lvg0     vg0   vgbias0 1e9
-Hvg0     vgbias0 vgstart0 Vhold0 1e7
-Vvg0     vgstart0 0 dc 1.0
+* frozen ramp: VVDD and VG held through inductors that open above a few Hz;
+* the control section sets Vvg0
+Lvg0     vg0   vgset0 1e9
+Vvg0     vgset0 0 dc 1.0
 Lhold0   vvdd0 vhold0 1e9
 Vhold0   vhold0 0 dc {vdd/2}
 Iload0   vvdd0 0 dc {iload0}
@@ -52,11 +74,10 @@ Iload0   vvdd0 0 dc {iload0}
 * ----------------------------------------------------------------------------
 * Loop at k = 15
 * ----------------------------------------------------------------------------
-Xarray15  vvdd15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 puf_array
 Xbias15   vdd 0 iref15 pd iramp15 ramp_bias
 Xdriver15 vdd 0 pd preset start vg15 iramp15 ramp_driver
-Xheader15 vdd 0 vg15 gate15 vvdd15 thigh thigh thigh thigh fullon pd clamp header_split15
+Vhead15   vdd vddh15 0
+Xheader15 vddh15 0 vg15 gate15 vvdd15 thigh thigh thigh thigh fullon pd clamp header_split15
 Cvvdd15   vvdd15  0 60f
 Cvg15     vg15    0 15f
 Ciramp15  iramp15 0 10f
@@ -67,42 +88,97 @@ Cref15    iref15 0 1p
 * break: the injection drives the PMOS gates from the capacitor side
 Vbreak15  gate15 vg15 dc 0 ac 1
 
-* frozen ramp: VVDD and VG held through inductors that open above a few Hz,
-* VG by a servo that sets the header current to the load
-Lvg15     vg15   vgbias15 1e9
-Hvg15     vgbias15 vgstart15 Vhold15 1e7
-Vvg15     vgstart15 0 dc 1.0
+* frozen ramp: VVDD and VG held through inductors that open above a few Hz;
+* the control section sets Vvg15
+Lvg15     vg15   vgset15 1e9
+Vvg15     vgset15 0 dc 1.0
 Lhold15   vvdd15 vhold15 1e9
 Vhold15   vhold15 0 dc {vdd/2}
 Iload15   vvdd15 0 dc {iload15}
 
 .control
-op
-ac dec 40 1k 1g
-let phase_margin_deg = 1000
+set margin = 1000
+set missed = 0
 
-* worst margin over every unity crossing of either loop
 foreach code 0 15
+  * the array on the loop under test
+  if $code eq 0
+    alter rlink0 = 1m
+    alter rlink15 = 1e12
+  else
+    alter rlink0 = 1e12
+    alter rlink15 = 1m
+  end
+
+  * secant search of VG on ln(header current / current VVDD takes), at most
+  * 12 operating points, steps of at most 0.2 V
+  set vg_old = 1.0
+  alter vvg$code dc = 1.0
+  op
+  let i_hold = i(vhold$code)
+  let mismatch = ln(i(vhead$code)/(i(vhead$code) - i_hold))
+  set g_old = "$&mismatch"
+  set vg_now = 0.95
+  set found = 0
+  repeat 12
+    alter vvg$code dc = $vg_now
+    op
+    let i_hold = i(vhold$code)
+    if abs(i_hold) lt 1n
+      set found = 1
+      break
+    end
+    let mismatch = ln(i(vhead$code)/(i(vhead$code) - i_hold))
+    let vg_now = $vg_now
+    let slope = (mismatch - $g_old)/(vg_now - $vg_old)
+    let vg_next = vg_now - mismatch/slope
+    if vg_next gt vg_now + 0.2
+      let vg_next = vg_now + 0.2
+    end
+    if vg_next lt vg_now - 0.2
+      let vg_next = vg_now - 0.2
+    end
+    set vg_old = "$&vg_now"
+    set g_old = "$&mismatch"
+    set vg_new = "$&vg_next"
+    set vg_now = "$vg_new"
+  end
+  if $found eq 0
+    echo the k = $code loop: no VG within 12 operating points gave a VHOLD current under 1 nA
+    set missed = 1
+  end
+  let q_cell = v(xarray.xr00c00_q)
+  echo k = $code: VG $vg_now V, VHOLD current $&i_hold A, Q of cell r00c00 $&q_cell V
+
+  ac dec 40 1k 1g
   let gain = db(-v(vg$code)/v(gate$code))
   let phase = 180/pi*cph(-v(vg$code)/v(gate$code))
+  let worst = $margin
   let index = 1
   while index < length(gain)
     if (gain[index - 1] ge 0 and gain[index] lt 0) or (gain[index - 1] lt 0 and gain[index] ge 0)
-      let margin = 180 - abs(phase[index] - 360*floor((phase[index] + 180)/360))
-      if margin lt phase_margin_deg
-        let phase_margin_deg = margin
+      let margin_here = 180 - abs(phase[index] - 360*floor((phase[index] + 180)/360))
+      if margin_here lt worst
+        let worst = margin_here
       end
       let crossing = real(frequency[index])
-      echo crossing of the k = $code loop at $&crossing Hz, margin $&margin deg
+      echo crossing of the k = $code loop at $&crossing Hz, margin $&margin_here deg
     end
     let index = index + 1
   end
+  set margin = "$&worst"
 end
 
-if phase_margin_deg lt 1000
-  print phase_margin_deg
+* worst margin over every unity crossing of either loop
+let phase_margin_deg = $margin
+if $missed eq 1
+  echo the frozen ramp point was not found, so no phase margin is printed
 else
-  echo no unity crossing was found, so no phase margin is printed
+  if phase_margin_deg lt 1000
+    print phase_margin_deg
+  else
+    echo no unity crossing was found, so no phase margin is printed
+  end
 end
 .endc
 

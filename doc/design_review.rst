@@ -216,13 +216,16 @@ for k = 15. Present figures are in the README, section 2.
        fourth row (32.2 to 13.5 minutes at ff_hot, 3.4 GB). The precharge
        fault is aimed at the core's own power-down current (bench
        core_leak, under a minute). The energy bench runs its two
-       simulations side by side on a 10 ns step. The stability bench runs
+       simulations on a 10 ns step. The stability bench runs
        on a 5 ns step (190 to 56 s for one power-up at tt, same figures).
        With the drawn array in, every transient deck uses ngspice's KLU
        solver (one evaluation on the extracted array: 50 minutes on the
        default solver, 17 on KLU), and ``make test`` runs ``signoff run
-       -j 7`` for the 20 GB budget; CI's run still reached 21.4 GB (README),
-       so C6's memory part stays open.
+       -j 7`` for the 20 GB budget. CI's run at 8bd542f still reached
+       21.4 GB (README) with nine simulations at once, so the energy bench
+       now runs its two simulations one after the other and the loop deck
+       holds the extracted array once (1.8 GB instead of 3.45 GB): each run
+       of signoff is one ngspice at a time.
      - The README's bench table gives time and peak memory of each bench,
        and the time and memory of CI's run.
 

@@ -230,4 +230,21 @@ except where an entry names them. The later entries name theirs.
        k = 0 and 98.5 deg at k = 15 at ff_hot, and so did `signoff sim
        signoff/isaprint.toml ramp_loop --corner ff_hot,tt` at ff_hot; at tt
        the operating point was still in gmin stepping after 9.6 minutes and
-       the run was stopped. Pending item isaprint:spec:ramp_loop_stability.
+       the run was stopped.
+       Attempt 2, not committed: Q's nodeset at VDD/2 (the frozen VVDD)
+       instead of 0.99 V. At tt (`--corner tt --samples 2`) all three runs
+       read 95.5 deg, but the operating point came from gmin stepping again
+       and the nominal run took about 10 minutes.
+       Attempt 3, the fix: hand runs of the operating point alone showed
+       that the current-controlled servo that set VG (gain 1e7 V/A), not the
+       nodesets, sent it into gmin stepping: without the servo and with the
+       nodesets the first Newton iteration converged with every cell
+       latched. The servo is now a secant search in the control section on
+       the DC source behind VG, on ln(header current / current that VVDD
+       takes), to under 1 nA of VHOLD current in at most 12 operating
+       points; a plain secant on the current itself missed by 13 nA at
+       ff_hot, k = 15 after 12 points. One array serves both loops in turn,
+       through links of 1 mohm and 1 Tohm, so the deck holds 1.8 GB instead
+       of 3.45 GB. ``signoff sim signoff/isaprint.toml ramp_loop --corner
+       tt --samples 0``: 95.45 deg (99.53 at k = 0) in 4.1 minutes;
+       ``--corner ff_hot``: 98.43 deg (101.38 at k = 0) in 4.4 minutes.

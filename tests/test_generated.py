@@ -30,6 +30,16 @@ def test_split_probe_reads_both_nodes_of_the_cell_it_names():
     assert text.count(".meas tran part_") == 256
 
 
+def test_latched_cell_file_is_current():
+    assert (ROOT / "bench" / "latched_cells.inc").read_text() == make_probes.latched_cells()
+
+
+def test_latched_cells_start_every_cell_with_q_high_and_qb_low():
+    text = make_probes.latched_cells()
+    assert ".nodeset v(xarray.xr07c12_q)={vdd/2} v(xarray.xr07c12_qb)=0" in text
+    assert text.count(".nodeset") == 256
+
+
 def test_header_split_file_is_current():
     header = (ROOT / "spice" / "header.spice").read_text()
     assert (ROOT / "bench" / "header_split.inc").read_text() == make_header_split.generate(header)

@@ -189,13 +189,13 @@ run where noted). Rows marked "before" were measured on an earlier design
 | Bench      | One run               | Peak memory          | Measured by                                                              |
 |------------|-----------------------|----------------------|--------------------------------------------------------------------------|
 | evaluate   | 16.9 min              | 2.34 GB              | `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1`, extracted array, KLU, eight runs at once |
-| energy     | two simulations side by side: the evaluate deck, and the sequencer alone (17.7 min before) | about 2.3 and 1.8 GB at once | from the evaluate row; the sequencer's figures are from before |
+| energy     | two simulations one after the other: the evaluate deck, and the sequencer alone (16.5 and 10.4 min in CI's run at 8bd542f, side by side then) | about 2.3, then 1.8 GB | from the evaluate row; the sequencer's memory is from before |
 | powerdown  | 13.5 min (before)     | 3.4 GB (before)      | `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1`  |
 | stability  | three simulations, 41.8 s for the tt power-up | 1.7 GB (`ps`) | signoff sim at tt, KLU; `ps` during `make montecarlo`       |
 | ramp       | 1.8 min               | not measured         | signoff sim at tt                                                         |
 | abort      | 4.4 to 4.7 min        | not measured         | signoff sim at tt                                                         |
 | core_leak  | 16 to 21 s            | not measured         | signoff sim at tt                                                         |
-| ramp_loop  | 2.8 to 4.7 min        | 3.45 GB (`ps`)       | signoff sim at tt                                                         |
+| ramp_loop  | 4.1 min (tt), 4.4 min (ff_hot) | 1.8 GB (`ps`) | `signoff sim signoff/isaprint.toml ramp_loop --corner tt --samples 0`, and at ff_hot; one array for both loops |
 
 CI's run named above took 53.7 minutes on 8 cores (`.ci/run` exited with
 status 2, because isaprint ended SIGNOFF FAIL). The memory in use on the
