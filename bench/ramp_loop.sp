@@ -11,13 +11,16 @@ ramp_loop: loop gain of the header Miller loop at k = 0 and k = 15
 *
 * One array serves both loops, one after the other: a link of 1 mohm joins it
 * to the loop under test and one of 1 Tohm to the other, so the deck holds
-* the extracted array once (one copy takes about 2 GB). Its cells start
-* latched (latched_cells.inc), as on a ramp, where they part long before
-* VVDD reaches VDD/2.
+* the extracted array once (one copy takes about 2 GB). Its cells are held
+* latched at DC (latched_cells.inc), as on a ramp, where they part long before
+* VVDD reaches VDD/2: an inductor of 1e9 H from each QB to VSS, open above a
+* few Hz like the holds below. Nodesets did not serve, because at ss_cold the
+* loops need gmin stepping, which left the cells at their trip points.
 *
 * VG of the frozen point is found by the control section: a secant search on
 * the DC source behind VG until the current that VHOLD gives or takes is
-* under 1 nA, so the header carries the load and the array's own current. The
+* under 0.1 % of the load, so the header carries the load and the array's own
+* current. The
 * search runs on the logarithm of the header's current (VHEAD) against the
 * current that VVDD takes, which is near a straight line in VG from weak to
 * moderate inversion. A current-controlled servo in the netlist did this
@@ -26,6 +29,10 @@ ramp_loop: loop gain of the header Miller loop at k = 0 and k = 15
 
 .param vdd=1.8
 .param iload0=22u iload15=1.4u
+
+* KLU: about four times faster on the gmin-stepped operating points of
+* ss_cold, with the extracted array's coupled nets
+.option klu
 .include $ROOT/bench/header_split.inc
 .include $ROOT/bench/latched_cells.inc
 
@@ -64,9 +71,9 @@ Cref0    iref0 0 1p
 Vbreak0  gate0 vg0 dc 0 ac 1
 
 * frozen ramp: VVDD and VG held through inductors that open above a few Hz;
-* the control section sets Vvg0
+* the control section sets Vvg0, from a start near the typical VSG
 Lvg0     vg0   vgset0 1e9
-Vvg0     vgset0 0 dc 1.0
+Vvg0     vgset0 0 dc {vdd - 1.05}
 Lhold0   vvdd0 vhold0 1e9
 Vhold0   vhold0 0 dc {vdd/2}
 Iload0   vvdd0 0 dc {iload0}
@@ -89,9 +96,9 @@ Cref15    iref15 0 1p
 Vbreak15  gate15 vg15 dc 0 ac 1
 
 * frozen ramp: VVDD and VG held through inductors that open above a few Hz;
-* the control section sets Vvg15
+* the control section sets Vvg15, from a start near the typical VSG
 Lvg15     vg15   vgset15 1e9
-Vvg15     vgset15 0 dc 1.0
+Vvg15     vgset15 0 dc {vdd - 0.6}
 Lhold15   vvdd15 vhold15 1e9
 Vhold15   vhold15 0 dc {vdd/2}
 Iload15   vvdd15 0 dc {iload15}
@@ -112,19 +119,20 @@ foreach code 0 15
 
   * secant search of VG on ln(header current / current VVDD takes), at most
   * 12 operating points, steps of at most 0.2 V
-  set vg_old = 1.0
-  alter vvg$code dc = 1.0
   op
+  let vg_start = v(vgset$code)
+  let vg_second = vg_start + 0.05
+  set vg_old = "$&vg_start"
   let i_hold = i(vhold$code)
   let mismatch = ln(i(vhead$code)/(i(vhead$code) - i_hold))
   set g_old = "$&mismatch"
-  set vg_now = 0.95
+  set vg_now = "$&vg_second"
   set found = 0
   repeat 12
     alter vvg$code dc = $vg_now
     op
     let i_hold = i(vhold$code)
-    if abs(i_hold) lt 1n
+    if abs(i_hold) lt 1m*(i(vhead$code) - i_hold)
       set found = 1
       break
     end
@@ -144,7 +152,7 @@ foreach code 0 15
     set vg_now = "$vg_new"
   end
   if $found eq 0
-    echo the k = $code loop: no VG within 12 operating points gave a VHOLD current under 1 nA
+    echo the k = $code loop: no VG within 12 operating points brought the VHOLD current under 0.1 % of the load
     set missed = 1
   end
   let q_cell = v(xarray.xr00c00_q)

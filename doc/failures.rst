@@ -248,3 +248,31 @@ except where an entry names them. The later entries name theirs.
        of 3.45 GB. ``signoff sim signoff/isaprint.toml ramp_loop --corner
        tt --samples 0``: 95.45 deg (99.53 at k = 0) in 4.1 minutes;
        ``--corner ff_hot``: 98.43 deg (101.38 at k = 0) in 4.4 minutes.
+   * - In CI's run at commit 91e190d (HOME=$(mktemp -d) bash .ci/run, 56
+       minutes), ramp_loop_stability gave no value at ss_cold: the loop deck
+       had not finished after its 10 minutes. The other corners read 95.5
+       to 101.6 deg.
+     - At ss, -40 C, 1.62 V the first Newton iteration of every operating
+       point fails, with the array detached too, so each of the search's
+       operating points took gmin stepping of about 40 s. Gmin stepping
+       also dropped the nodesets: cell r00c00 sat at 0.387 V on both nodes,
+       its trip point (hand runs of the operating point alone).
+     - Each cell's QB is tied to VSS through 1e9 H (latched_cells.inc), so
+       every cell is latched at DC whatever the operating point's path, and
+       the inductors are open above a few Hz like the deck's holds. The
+       search starts near the typical VSG (VDD - 1.05 V at k = 0, VDD -
+       0.6 V at k = 15) and stops at 0.1 % of the load current. The deck
+       now uses KLU, which took one gmin-stepped operating point of
+       ss_cold from about 50 s to under 15 s. ``signoff sim
+       signoff/isaprint.toml ramp_loop --corner ss_cold --samples 0``: 96.34
+       deg (103.24 at k = 0), every cell latched, in 13.3 minutes on the
+       default solver and 2.5 minutes on KLU; ``--corner tt``: 95.45 deg in
+       0.8 minutes on KLU (95.4515 on the default solver).
+   * - The logic bench's first run on the sequencer gave 1085 failed
+       checks, all in one case: EN falling in the first ARM cycle let the
+       next EN through after the synchroniser's 2 to 3 cycles.
+     - The purge counter was cleared one edge after the evaluation left OFF,
+       so a full count survived an abort on that first ARM cycle and the
+       20-cycle purge was skipped.
+     - The counter is also cleared on the edge that leaves OFF. ``python3
+       bench/logic.py`` then gives failures = 0 and unknown_outputs = 0.

@@ -68,17 +68,20 @@ module isaprint_seq (
   // Purge counter
   // --------------------------------------------------------------------------
   // Counts clock cycles spent in OFF. Only RST_N clears it asynchronously, so
-  // it goes on counting while EN is low and CLK runs.
+  // it goes on counting while EN is low and CLK runs. It is cleared on the
+  // edge that leaves OFF. Cleared one edge later, a full count would survive
+  // EN falling in the first ARM cycle, and the next EN would skip the purge.
   state_t     state;
   logic [4:0] purge_count;
   logic       purged;
+  logic       leaving_off;
 
   assign purged = (purge_count == 5'(PURGE_CYCLES));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       purge_count <= '0;
-    else if (state != OFF)
+    else if (state != OFF || leaving_off)
       purge_count <= '0;
     else if (!purged)
       purge_count <= purge_count + 5'd1;
@@ -91,7 +94,6 @@ module isaprint_seq (
   logic   [1:0] phase, phase_next;
   logic   [3:0] read_row, read_row_next;
   state_t       state_next;
-  logic         leaving_off;
 
   assign leaving_off = (state == OFF) && en_sync && purged;
 

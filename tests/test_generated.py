@@ -34,10 +34,11 @@ def test_latched_cell_file_is_current():
     assert (ROOT / "bench" / "latched_cells.inc").read_text() == make_probes.latched_cells()
 
 
-def test_latched_cells_start_every_cell_with_q_high_and_qb_low():
+def test_latched_cells_tie_every_qb_to_vss():
     text = make_probes.latched_cells()
-    assert ".nodeset v(xarray.xr07c12_q)={vdd/2} v(xarray.xr07c12_qb)=0" in text
-    assert text.count(".nodeset") == 256
+    assert "Llatch_r07c12 xarray.xr07c12_qb 0 1e9" in text
+    assert text.count("\nLlatch_") == 256
+    assert "_q " not in text
 
 
 def test_header_split_file_is_current():

@@ -195,7 +195,9 @@ run where noted). Rows marked "before" were measured on an earlier design
 | ramp       | 1.8 min               | not measured         | signoff sim at tt                                                         |
 | abort      | 4.4 to 4.7 min        | not measured         | signoff sim at tt                                                         |
 | core_leak  | 16 to 21 s            | not measured         | signoff sim at tt                                                         |
-| ramp_loop  | 4.1 min (tt), 4.4 min (ff_hot) | 1.8 GB (`ps`) | `signoff sim signoff/isaprint.toml ramp_loop --corner tt --samples 0`, and at ff_hot; one array for both loops |
+| ramp_loop  | 0.8 min (tt), 2.5 min (ss_cold) | 2.2 GB (/usr/bin/time -v, operating point alone) | `signoff sim signoff/isaprint.toml ramp_loop --corner tt --samples 0`, and at ss_cold; one array for both loops, KLU |
+| logic      | 2.5 s                 | not measured         | `signoff sim signoff/isaprint.toml logic --corner tt`                      |
+| flow       | 1.5 to 1.9 min        | 0.67 GB (/usr/bin/time -v) | `signoff sim signoff/isaprint.toml flow --corner tt`; two cores         |
 
 CI's run named above took 53.7 minutes on 8 cores (`.ci/run` exited with
 status 2, because isaprint ended SIGNOFF FAIL). The memory in use on the
@@ -217,8 +219,9 @@ that failed is listed, with its reason, in signoff/pending.
 ## 4 Use
 
 The commands below build, run and test the macro. Each installs the Python
-packages it needs (requirements.txt). ngspice 45, Icarus Verilog, Yosys and
-the sky130A kit under $PDK_ROOT are taken from the machine.
+packages it needs (requirements.txt). ngspice 45, Icarus Verilog, Yosys, the
+OpenROAD flow scripts under $FLOW_HOME (platform sky130hd) and the sky130A kit
+under $PDK_ROOT are taken from the machine.
 
 | Command            | Does                                                                        |
 |--------------------|-----------------------------------------------------------------------------|
@@ -229,6 +232,7 @@ the sky130A kit under $PDK_ROOT are taken from the machine.
 | `make crossings`   | the shortest benches once at the crossings of the ranges, seed 1            |
 | `make montecarlo`  | the array's power-up for seeds 1 to 16 at the five corners                  |
 | `make tables`      | gm/ID tables of the kit's devices into doc/tables/                           |
+| `flow/run_flow.sh` | the sequencer through the stock OpenROAD flow to its final report, into build/flow |
 
 The test command of the project is `make test`, which .ci/run calls.
 
@@ -240,7 +244,7 @@ The test command of the project is `make test`, which .ci/run calls.
 | rtl/     | the sequencer                                                |
 | bench/   | sign-off benches, their measurement scripts, unit benches    |
 | layout/  | the array's gdstk script and its picture's generator         |
-| flow/    | the Yosys script that maps the sequencer to kit cells        |
+| flow/    | the Yosys script that maps the sequencer to kit cells, and the OpenROAD flow's configuration, constraints and hooks |
 | signoff/ | configuration, the copied limits and the pending list        |
 | tools/   | generators, the hand runner, crossings, Monte Carlo, gm/ID tables |
 | tests/   | pytest for the measurement and generator code; cases/, faults/ |
