@@ -8,18 +8,7 @@ module isaprint_seq_reset_tb;
 
   localparam real PERIOD = 50.0;
 
-  logic        clk = 1'b0;
-  logic        rst_n, en;
-  logic [3:0]  trim;
-  logic [15:0] d;
-  logic [3:0]  t, addr, row;
-  logic        pd, clamp, preset, start, fullon, purge, blhold, preb, wlen, sae;
-  logic [15:0] dout;
-  logic        valid, done;
-
-  isaprint_seq sequencer (.*);
-
-  always #(PERIOD / 2) clk = ~clk;
+  `include "isaprint_seq_dut.svh"
 
   // --------------------------------------------------------------------------
   // Unknown bits

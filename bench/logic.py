@@ -68,7 +68,7 @@ def run(command, log):
 
 def bench(root, folder, figure, top, source, counts):
     program = folder / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-o", str(program), "-s", top, str(root / RTL), str(root / source)],
+    run(["iverilog", "-g2012", "-I", str(root / "bench"), "-o", str(program), "-s", top, str(root / RTL), str(root / source)],
         folder / f"{top}.compile.log")
     output = run(["vvp", "-n", str(program)], folder / f"{top}.log")
     for line in output.splitlines():

@@ -225,7 +225,8 @@ for k = 15. Present figures are in the README, section 2.
        21.4 GB (README) with nine simulations at once, so the energy bench
        now runs its two simulations one after the other and the loop deck
        holds the extracted array once (1.8 GB instead of 3.45 GB): each run
-       of signoff is one ngspice at a time.
+       of signoff is one ngspice at a time. CI's run at 82affe2 took 55.3
+       minutes and peaked at 17.2 GB.
      - The README's bench table gives time and peak memory of each bench,
        and the time and memory of CI's run.
 

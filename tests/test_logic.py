@@ -11,7 +11,8 @@ import logic
 from logic import LogError
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/isaprint_seq.sv", "bench/isaprint_seq_tb.sv", "bench/isaprint_seq_reset_tb.sv"]
+SOURCES = ["rtl/isaprint_seq.sv", "bench/isaprint_seq_tb.sv", "bench/isaprint_seq_reset_tb.sv",
+           "bench/isaprint_seq_dut.svh"]
 
 BENCH_OUTPUT = """readout at k 15: 142 cycles from EN rising to DONE
 mismatch at 2080 ns: start is 0001, model gives 0000

@@ -18,7 +18,10 @@ to a replica of all 16 units carrying the 1 uA together, and START releases
 the clamp and the preset together. After the
 ramp the header is driven fully on and the 16 rows are read one at a time
 through bit-line precharge and StrongARM sense amplifiers. The sequencer
-(rtl/isaprint_seq.sv) runs the evaluation from the 20 MHz clock.
+(rtl/isaprint_seq.sv) runs the evaluation from the 20 MHz clock. Its wait
+from START to FULLON is 5 (k + 1) + 4 cycles, 84 at k = 15 where the plan
+budgeted 80, so one evaluation at k = 15 takes 142 cycles (7.1 us) from EN
+rising to DONE against the 8 us limit, as the sequencer's testbench counts it.
 
 ```
  IREF 1uA --> ramp_bias --IRAMP--> ramp_driver --VG--> header (1+1+2+4+8 units, C_M each) --VVDD--+
@@ -36,7 +39,7 @@ while PD is already low.
 ## 2 Results
 
 The rows below come from CI's run, `HOME=$(mktemp -d) bash .ci/run` in a
-clean clone of commit 8bd542f: every bench on Magic's extraction of the drawn
+clean clone of commit 82affe2: every bench on Magic's extraction of the drawn
 array (capacitance only) and the schematics of the other blocks, at the five
 locked corners, seeds 1 and 2 where the row has samples. Each line is
 signoff's own text: the worst value, where it was, and the range over every
@@ -48,19 +51,19 @@ run. Figures of earlier designs are removed from this README.
 | keep_typical | met | 90.2344 % (at least 85) at ss_cold sample 1; 10 values from 90.234 to 100 |
 | hd_after_trim | open | there is no [[bench]] named model yet |
 | readout_time | met | 7.07542 us (at most 8) at sf_cold sample 2; 10 values from 7.0754 to 7.0754 |
-| powerdown_current | met | 38.7029 nA (at most 500) at ff_hot |
-| energy | met | 0.767459 nJ (at most 5) at tt sample 2; 2 values from 0.74785 to 0.76746 |
+| powerdown_current | met | 38.4029 nA (at most 500) at ff_hot |
+| energy | met | 0.762192 nJ (at most 5) at tt sample 2; 2 values from 0.75811 to 0.76219 |
 | model_agreement | open | there is no [[bench]] named agreement yet |
 | ramp_time_slowest | met | 3.50382 us (at least 3.2, at most 4.8) at sf_cold sample 1; 10 values from 3.5038 to 4.4503 |
 | ramp_time_fastest | met | 0.227761 us (at least 0.2, at most 0.3) at sf_cold sample 1; 10 values from 0.22776 to 0.27197 |
 | function_typical | met | 256 bits (at least 256) at tt sample 1; 2 values from 256 to 256 |
 | function_every_corner | met | 256 bits (at least 256) at tt sample 1; 10 values from 256 to 256 |
-| ramp_loop_stability | FAILED | 1 of 5 runs gave no value: at ff_hot, no line 'phase_margin_deg = number' was printed (only: none); see build/signoff/isaprint/spec/ramp_loop/ff_hot/run.log |
-| logic_bench | open | there is no [[bench]] named logic yet |
-| logic_reset | open | there is no [[bench]] named logic yet |
-| flow_setup_slack | open | there is no [[bench]] named flow yet |
-| flow_hold_slack | open | there is no [[bench]] named flow yet |
-| flow_violations | open | there is no [[bench]] named flow yet |
+| ramp_loop_stability | met | 95.4506 deg (at least 45) at tt; 5 values from 95.451 to 101.57 |
+| logic_bench | met | 0 (at most 0) at tt |
+| logic_reset | met | 0 (at most 0) at tt |
+| flow_setup_slack | met | 37.658 ns (at least 0) at tt |
+| flow_hold_slack | met | 0.2329 ns (at least 0) at tt |
+| flow_violations | met | 0 (at most 0) at tt |
 | vvdd_at_fullon | met | 96.0102 % (at least 70) at fs_hot sample 2; 10 values from 96.01 to 99.997 |
 | vvdd_above_vss | met | 21.0766 mV (at least 0) at ff_hot sample 1; 10 values from 21.077 to 53.827 |
 | vvdd_held_in_arm | met | 96.6383 mV (at least 0) at ff_hot sample 1; 10 values from 96.638 to 98.304 |
@@ -79,12 +82,17 @@ run. Figures of earlier designs are removed from this README.
 | abort_below_vdd | met | 720.009 mV (at least 0) at sf_cold sample 1; 10 values from 720.01 to 1084 |
 | core_powerdown_current | met | 9.75212 nA (at most 300) at ff_hot |
 
-That run ended SIGNOFF FAIL for isaprint: 26 of 34 spec items met, seven
-open and pending (the model, agreement, logic and flow rows), and
-ramp_loop_stability failed at ff_hot, where the loop deck printed no phase
-margin; it read 123.4 deg at tt, 96.3 at ss_cold, 97.0 at sf_cold and 144.6
-at fs_hot. That item is in signoff/pending with its reason and one attempt
-(design failures list), and CI has not been run again since. Both planted faults of isaprint were caught.
+That run ended SIGNOFF OPEN for isaprint: 32 of 34 spec items met, and the
+two open rows, hd_after_trim and model_agreement, wait for the model and are
+in signoff/pending. The loop deck read 95.5 deg at tt, 96.3 at ss_cold, 98.4
+at ff_hot, 101.6 at sf_cold and 95.6 at fs_hot, with every cell held latched
+at DC (cell r00c00, which the deck prints, at VVDD at every corner; design
+failures list). The logic and flow rows run at one corner: the sequencer's
+testbench checks every output after every edge over its directed cases and
+400 seeded random evaluations, and the stock OpenROAD flow (sky130hd, slow
+and fast Liberty, 5 % derate) places and routes the sequencer's 267
+synthesised cells in 1.5 minutes. All three planted faults of isaprint were
+caught.
 signoff/puf_array.toml is in the same run (see below). The power-down
 figure comes from the transistor models at 85 C, as the row says; the kit's
 Liberty at ff_100C_1v95 puts the sequencer's cells alone near 1.2 uA (design
@@ -189,24 +197,23 @@ run where noted). Rows marked "before" were measured on an earlier design
 | Bench      | One run               | Peak memory          | Measured by                                                              |
 |------------|-----------------------|----------------------|--------------------------------------------------------------------------|
 | evaluate   | 16.9 min              | 2.34 GB              | `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1`, extracted array, KLU, eight runs at once |
-| energy     | two simulations one after the other: the evaluate deck, and the sequencer alone (16.5 and 10.4 min in CI's run at 8bd542f, side by side then) | about 2.3, then 1.8 GB | from the evaluate row; the sequencer's memory is from before |
+| energy     | two simulations one after the other: the evaluate deck (14.3 to 14.7 min) and the sequencer alone (9.3 to 9.5 min) | about 2.3, then 1.8 GB | CI's run named above (ngspice's own elapsed time); memory from the evaluate row and, for the sequencer, from before |
 | powerdown  | 13.5 min (before)     | 3.4 GB (before)      | `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1`  |
 | stability  | three simulations, 41.8 s for the tt power-up | 1.7 GB (`ps`) | signoff sim at tt, KLU; `ps` during `make montecarlo`       |
 | ramp       | 1.8 min               | not measured         | signoff sim at tt                                                         |
 | abort      | 4.4 to 4.7 min        | not measured         | signoff sim at tt                                                         |
 | core_leak  | 16 to 21 s            | not measured         | signoff sim at tt                                                         |
-| ramp_loop  | 0.8 min (tt), 2.5 min (ss_cold) | 2.2 GB (/usr/bin/time -v, operating point alone) | `signoff sim signoff/isaprint.toml ramp_loop --corner tt --samples 0`, and at ss_cold; one array for both loops, KLU |
+| ramp_loop  | 0.8 min (tt), 2.5 min (ss_cold) | 2.2 GB (/usr/bin/time -v, operating point alone) | `signoff sim signoff/isaprint.toml ramp_loop --corner tt --samples 0`, and at ss_cold; one array for both loops, KLU; 0.6 to 2.3 min in CI's run |
 | logic      | 2.5 s                 | not measured         | `signoff sim signoff/isaprint.toml logic --corner tt`                      |
 | flow       | 1.5 to 1.9 min        | 0.67 GB (/usr/bin/time -v) | `signoff sim signoff/isaprint.toml flow --corner tt`; two cores         |
 
-CI's run named above took 53.7 minutes on 8 cores (`.ci/run` exited with
-status 2, because isaprint ended SIGNOFF FAIL). The memory in use on the
-machine, read every 10 s during it (`free -m`), peaked at 21.4 GB at minute
-34, with nine ngspice runs at once: the two energy samples ran four
-simulations beside the other five runs of `-j 7`. That is above the 20 GB
-budget; no run was killed. Six runs at once, or the energy bench's two
-simulations one after the other, would keep within it, and neither has been
-tried in CI.
+CI's run named above took 55.3 minutes on 8 cores and `.ci/run` exited with
+status 0. The memory in use on the machine, read every 10 s during it (`free
+-m`), peaked at 17.2 GB at minute 22 with seven ngspice runs at once, within
+the 20 GB budget: every run of `signoff run -j 7` now holds one ngspice at a
+time. The run at commit 8bd542f, where the energy bench ran its two
+simulations side by side and the loop deck held two arrays, reached 21.4 GB
+with nine runs at once.
 
 ## 3 Sign-off
 
