@@ -226,7 +226,9 @@ for k = 15. Present figures are in the README, section 2.
        now runs its two simulations one after the other and the loop deck
        holds the extracted array once (1.8 GB instead of 3.45 GB): each run
        of signoff is one ngspice at a time. CI's run at 82affe2 took 55.3
-       minutes and peaked at 17.2 GB.
+       minutes and peaked at 17.2 GB; the run at c9131fa took 63.2 minutes
+       with the same figures, because the sequential energy bench ended last
+       (design failures list), so C6's time part is open again.
      - The README's bench table gives time and peak memory of each bench,
        and the time and memory of CI's run.
 

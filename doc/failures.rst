@@ -276,3 +276,16 @@ except where an entry names them. The later entries name theirs.
        20-cycle purge was skipped.
      - The counter is also cleared on the edge that leaves OFF. ``python3
        bench/logic.py`` then gives failures = 0 and unknown_outputs = 0.
+   * - CI's run on a clean clone of commit c9131fa (HOME=$(mktemp -d) bash
+       .ci/run) took 63.2 minutes against the 60-minute budget, while the
+       same design at 82affe2 took 55.3. Both exited with status 0.
+     - The energy bench runs its two simulations one after the other (14.7
+       and 9.5 minutes), which keeps the runs that signoff starts at once
+       at one ngspice each and the memory at 17.2 GB. It started at minute
+       23, ended at minute 51 and held back the planted faults, which start
+       after the last bench, while every other bench had ended at minute 46.
+     - Not fixed yet. The energy bench is the last long bench to start, so
+       its length sets CI's time: its simulations side by side again need
+       the other runs of that moment to fit beside four ngspice in 20 GB
+       (``-j 6`` for example), or the sequencer-alone deck must be shorter.
+       Neither has been run in CI.

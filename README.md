@@ -208,8 +208,16 @@ run where noted). Rows marked "before" were measured on an earlier design
 | flow       | 1.5 to 1.9 min        | 0.67 GB (/usr/bin/time -v) | `signoff sim signoff/isaprint.toml flow --corner tt`; two cores         |
 
 CI's run named above took 55.3 minutes on 8 cores and `.ci/run` exited with
-status 0. The memory in use on the machine, read every 10 s during it (`free
--m`), peaked at 17.2 GB at minute 22 with seven ngspice runs at once, within
+status 0. The same run on a clean clone of commit c9131fa, which changes only
+the README, the design review and the testbenches' shared include, gave the
+same figures and also exited with status 0, but took 63.2 minutes, over the
+60-minute budget: its energy bench started at minute 23 instead of 21 and,
+with its two simulations one after the other, ran until minute 51, while
+every other bench had ended at minute 46, and the planted faults start only
+after the last bench. CI's time is therefore not yet held within its budget
+(design failures list). The memory in use on the machine, read every 10 s during it (`free
+-m`), peaked at 17.2 GB at minute 22 (minute 24 in the second run) with
+seven ngspice runs at once, within
 the 20 GB budget: every run of `signoff run -j 7` now holds one ngspice at a
 time. The run at commit 8bd542f, where the energy bench ran its two
 simulations side by side and the loop deck held two arrays, reached 21.4 GB
