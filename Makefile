@@ -8,7 +8,8 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 KIT_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 STAMP     := build/.python-packages
 
-.PHONY: all deps layout extract fingerprint crossings montecarlo test tables clean
+.PHONY: all deps layout extract fingerprint crossings montecarlo sensitivities step-check sign-agreement \
+        draw-check test tables clean
 
 all: build/isaprint_seq.vvp build/isaprint_seq_gates.spice spice/puf_array.spice bench/array_probes.inc \
      bench/split_probes.inc bench/latched_cells.inc bench/header_split.inc
@@ -77,6 +78,23 @@ crossings: all deps extract
 
 montecarlo: all deps extract
 	$(PYTHON) tools/montecarlo.py --jobs 6 --seeds 16
+
+# ----------------------------------------------------------------------------
+# Inputs of the cell model
+# ----------------------------------------------------------------------------
+CORNER ?= tt
+
+sensitivities: all deps extract
+	$(PYTHON) -m model.sensitivities --corner $(CORNER) --codes 0,15
+
+step-check: all deps extract
+	$(PYTHON) tools/step_check.py --jobs 5
+
+sign-agreement: all deps extract
+	$(PYTHON) tools/sign_agreement.py --jobs 5
+
+draw-check: all deps extract
+	$(PYTHON) tools/draw_check.py --corner $(CORNER)
 
 # Seven runs at once, for a 20 GB budget: each run is one ngspice at a time,
 # a whole-circuit simulation holds about 2.3 GB and the power-down bench

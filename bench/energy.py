@@ -7,6 +7,8 @@
 Two simulations share the host timing: the whole circuit with the RTL sequencer,
 and the mapped sequencer alone at transistor level. Their supply charges add up:
 energy_nj = VDD (Q_core + Q_sequencer). Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+The whole circuit's run also gives the OFF entry: its energy and peak supply
+current over the 200 ns from EN falling, where CLAMP and PD rise.
 """
 
 import os
@@ -20,6 +22,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from run_bench import inlined_text  # noqa: E402  (the project's own tools folder)
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 AFTER = 1e-6
+OFF_ENTRY = 200e-9
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SAVED = "v(en_pin) v(done) v(fullon) v(xcore.vvdd) v(preb) v(valid)"
 
@@ -52,15 +55,24 @@ def sequencer_alone(en_fall):
             f".save vdd#branch v(done)\n.option klu\n.tran 10n {en_fall + AFTER + 0.1e-6:.4g}\n")
 
 
-def simulate(folder, name, header, netlist, body, window):
-    """Supply charge over the window, and VDD. The header's parameters are repeated
-    last, because the last .param wins and the bodies hold defaults for hand runs."""
+def off_entry_measures(en_fall):
+    """Measures of the OFF entry, from EN falling."""
+    start, stop = en_fall, en_fall + OFF_ENTRY
+    return [f".meas tran off_entry_charge integ i(vdd) from={start:.4g} to={stop:.4g}",
+            f".meas tran off_entry_peak max par('-i(vdd)') from={start:.4g} to={stop:.4g}",
+            f".meas tran t_clamp when v(clamp)='vdd/2' rise=1 td={start:.4g}"]
+
+
+def simulate(folder, name, header, netlist, body, window, measures=()):
+    """Supply charge over the window, VDD, and the log. The header's parameters
+    are repeated last, because the last .param wins and the bodies hold
+    defaults for hand runs."""
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     corner = [line for line in header.split("\n") if line.lower().startswith(".param")]
     text = "\n".join([f"* energy, {name}", header.rstrip(), f".include {netlist}", f".include {pdk / KIT_CELLS}",
                       body, *corner,
                       f".meas tran supply_charge integ i(vdd) from={window[0]:.4g} to={window[1]:.4g}",
-                      ".meas tran vdd_v param='vdd'", ".end", ""])
+                      ".meas tran vdd_v param='vdd'", *measures, ".end", ""])
     # The project's includes are read in with $ROOT set, as for the other
     # benches, so the d_cosim path in sequencer_rtl.inc names the real file.
     path = folder / f"{name}.sp"
@@ -72,7 +84,7 @@ def simulate(folder, name, header, netlist, body, window):
     errors = [line for line in log.split("\n") if line.lstrip().lower().startswith("error")]
     if done.returncode or errors:
         raise SimulationError(f"ngspice failed on {name}: {(errors or ['exit code %d' % done.returncode])[0]}")
-    return value(log, "supply_charge"), value(log, "vdd_v")
+    return value(log, "supply_charge"), value(log, "vdd_v"), log
 
 
 def value(log, name):
@@ -98,14 +110,22 @@ def main():
         # The two simulations run one after the other: side by side, the two
         # samples of this bench made four runs of about 2 GB each beside the
         # other benches, and CI's memory went over its budget.
-        core, vdd = simulate(folder, "core", header, netlist, whole_circuit(), window)
-        sequencer, _ = simulate(folder, "sequencer", header, netlist, sequencer_alone(en_fall), window)
+        core, vdd, log = simulate(folder, "core", header, netlist, whole_circuit(), window,
+                                  off_entry_measures(en_fall))
+        off_entry = energy_nj(value(log, "off_entry_charge"), 0.0, vdd)
+        peak_ma, clamp_ns = 1e3 * value(log, "off_entry_peak"), 1e9 * (value(log, "t_clamp") - en_fall)
+        sequencer, _, _ = simulate(folder, "sequencer", header, netlist, sequencer_alone(en_fall), window)
     except (KeyError, OSError, SimulationError) as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1
+    total = energy_nj(core, sequencer, vdd)
     print(f"core_nj = {energy_nj(core, 0.0, vdd):.6g}")
     print(f"sequencer_nj = {energy_nj(0.0, sequencer, vdd):.6g}")
-    print(f"energy_nj = {energy_nj(core, sequencer, vdd):.6g}")
+    print(f"energy_nj = {total:.6g}")
+    print(f"off_entry_nj = {off_entry:.6g}")
+    print(f"off_entry_share_pct = {100.0 * off_entry / total:.6g}")
+    print(f"off_entry_peak_ma = {peak_ma:.6g}")
+    print(f"clamp_delay_ns = {clamp_ns:.6g}")
     return 0
 
 

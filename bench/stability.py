@@ -25,6 +25,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 from run_bench import inlined  # noqa: E402  (the project's own tools folder)
 
 CODE, MIDDLE = 15, 7
+# The cells that part last at the cold corners are decided by the time step:
+# at ss_cold a 5 ns step changed 26 cells against 1 ns, 2 ns changed 3, and
+# 1 ns agrees cell for cell with 0.5 and 0.25 ns (seed 1). The ramp-only run
+# at k = 7 keeps the print step as its step.
+MAX_STEP = 1e-9
 T_ARM, T_START = 0.5e-6, 0.7e-6
 CYCLE = 50e-9
 PRESET_WINDOW = 30e-9
@@ -36,38 +41,41 @@ def reference_header(seed):
             f".option seed={seed}\n.temp 27\n.param vdd=1.8\n")
 
 
-def deck(header, netlist, code=CODE):
+def deck(header, netlist, code=CODE, max_step=MAX_STEP, cells=None, extra=()):
     """The power-up deck at the code. At CODE it measures every cell and the
-    preset; at another code only the ramp."""
+    preset, on a step of at most max_step; at another code, or without cells,
+    only the ramp. extra lines go in before the end."""
+    cells = code == CODE if cells is None else cells
     t_full = T_START + (5 * (code + 1) + 4) * CYCLE
     t_preset = T_START - 2e-9
-    cells = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
+    places = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
     lines = [f"* stability power-up at k = {code}", header.rstrip(),
              f".include {netlist}",
              f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk'))}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
              f".param code={code} t_arm={T_ARM} t_start={T_START} t_full={t_full}",
              *[line for part in ("powerup", "host", "ramp_controls") for line in inlined(ROOT / "bench" / f"{part}.inc")]]
-    if code == CODE:
+    if cells:
         lines += [*inlined(ROOT / "bench" / "split_probes.inc"),
-                  ".save v(vg) v(target) " + " ".join(f"v(xarray.xr{r:02d}c{c:02d}_q)" for r, c in cells)]
+                  ".save v(vg) v(target) " + " ".join(f"v(xarray.xr{r:02d}c{c:02d}_q)" for r, c in places)]
     else:
         lines.append(".save v(vvdd)")
-    lines += [".option klu", f".tran 5n {t_full + 150e-9:.4g}",
+    limit = f" 0 {max_step:.4g}" if cells else ""
+    lines += [".option klu", f".tran 5n {t_full + 150e-9:.4g}{limit}",
               *[line for line in header.split("\n") if line.lower().startswith(".param")],
               ".meas tran vdd_v param='vdd'",
               ".meas tran t_vvdd10 when v(vvdd)='0.1*vdd' rise=1",
               ".meas tran t_vvdd90 when v(vvdd)='0.9*vdd' rise=1"]
-    if code != CODE:
-        return "\n".join(lines + [".end", ""])
+    if not cells:
+        return "\n".join(lines + [*extra, ".end", ""])
     lines += [f".meas tran vg_arm find v(vg) at={t_preset:.4g}",
               f".meas tran target_arm find v(target) at={t_preset:.4g}",
               f".meas tran vg_late_max max v(vg) from={t_preset - PRESET_WINDOW:.4g} to={t_preset:.4g}",
               f".meas tran vg_late_min min v(vg) from={t_preset - PRESET_WINDOW:.4g} to={t_preset:.4g}"]
-    for row, column in cells:
+    for row, column in places:
         node = f"v(xarray.xr{row:02d}c{column:02d}_q)"
         lines.append(f".meas tran state_r{row:02d}c{column:02d} find {node} at={t_full + 100e-9:.4g}")
         lines.append(f".meas tran split_r{row:02d}c{column:02d} find {node} when v(vvdd)=0.4 rise=1")
-    return "\n".join(lines + [".end", ""])
+    return "\n".join(lines + [*extra, ".end", ""])
 
 
 def simulate(folder, name, text):
@@ -119,7 +127,10 @@ def main():
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         corner = simulate(folder, "corner", deck(header, netlist))
         middle = simulate(folder, "middle", deck(header, netlist, MIDDLE))
-        typical = simulate(folder, "typical", deck(reference_header(seed), netlist))
+        # At tt the corner run is the typical run, same models, supply,
+        # temperature and seed, so it is not simulated twice.
+        typical = corner if os.environ.get("SIGNOFF_CORNER") == "tt" else \
+            simulate(folder, "typical", deck(reference_header(seed), netlist))
         numbers = figures(corner, typical, middle)
     except (KeyError, OSError, ValueError, LogError) as error:
         print(f"stability: {error}", file=sys.stderr)

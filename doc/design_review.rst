@@ -247,3 +247,87 @@ about three times the reference current at tt at the same gate voltage (a DC
 sweep of 16 units with the drain at VSS, no mismatch). At k = 15 VVDD still
 rises about 18 mV at tt and 45 mV at ff_hot in the first 20 ns, against 9 mV
 from the code's slope. The split-slope rows are met with it.
+
+4 Review of the drawn array
+===========================
+
+The drawn array was read against its own power-up, with each device's drawn
+threshold shift printed after an operating point. The table below gives each
+finding with its fix, the run that covers it, and the first figure of the
+project's own beside the review's. The commands are those of README section
+2, seed 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, review against present
+   * - D1
+     - The static switching point and an ideal linear ramp weigh the
+       pull-downs wrongly, so they predict 83.6 % and 91.4 % of the array's
+       cells at tt.
+     - serious
+     - model/sensitivities.py powers one cell with an interior cell's
+       extracted loads on the VVDD waveform of the transistor ramp at the
+       corner and code, and bisects PL's gate offset (16 halvings over
+       +-100 mV) alone and with +20 mV on NL and on AL. The static weights
+       come from the left half-cell's switching point at the VVDD where the
+       cell parts.
+     - ``make sensitivities CORNER=tt`` and ``make sign-agreement``. At tt,
+       k = 15: review 99.2 % (one cell on the array's own VVDD), 83.6 %
+       (static), 96.9 % (pull-ups alone); present 99.2 %, 80.1 % and
+       96.9 %, and 98.4 to 99.2 % with the power-up weights at the five
+       corners.
+   * - D2
+     - Thresholds read from the schematic array, or without signoff's
+       ngspice start-up file, describe another array.
+     - serious
+     - model/devices.py maps every device of the bench's own netlist to its
+       cell and role by its gate and channel nets and sets the 408 ring
+       devices aside; model/draws.py reads each shift after one operating
+       point under the run's header, seed and start-up file.
+     - tests/test_devices.py on Magic's netlist (1,536 live devices, six
+       roles a cell, Magic's X0 is NR of r03c04). ``make draw-check``: six
+       devices' shifts equal to their printed digits in the model's deck,
+       the stability deck and the evaluate deck (X1315, PL of r00c00,
+       -10.9055 mV in all three).
+   * - D3
+     - Neighbouring cells couple (12.2 fF between cells), and no statistic
+       of the array over dies was printed.
+     - minor
+     - ``make montecarlo`` prints the inter-die HD over the 120 seed pairs,
+       each bit's ones share over the seeds, and the correlation of
+       horizontally and vertically adjacent bits beside its 95 % bound.
+     - Review: horizontal neighbours equal in 43 to 45 % of pairs (one
+       seed). Present, 16 seeds: horizontal correlation -0.031 to -0.015,
+       within the bound of 0.032, and vertical +0.020 to +0.037, over the
+       bound at ss_cold (+0.036) and sf_cold (+0.037). The vertical
+       figures are listed in signoff/pending with their analysis; the
+       layout repair is not made.
+   * - D4
+     - At OFF entry the strong clamp fought the fully-on header: 0.435 nJ of
+       the core's 0.538 nJ at tt, 11.0 mA peak.
+     - minor
+     - The header has a weak clamp (0.64/0.5 um, about 0.14 mA) on CLAMP,
+       and the 12 um clamp's gate is CLAMP and (PD low, or VG up and VVDD
+       low), so in ARM it acts as before and at OFF entry it follows once
+       the header is off.
+     - Row off_entry_peak_current (energy bench, tt, at most 2 mA).
+       bench/unit/header_off_tb.sp at tt, the header alone from fully on:
+       5.98 mA and 368 pJ before, 0.334 mA and 19.5 pJ now. The whole
+       circuit's figures are in README section 2.
+   * - D5
+     - A 5 ns step decided about a tenth of the cells at the cold corners.
+     - serious
+     - The stability deck's power-up at k = 15 runs on a maximum step of
+       1 ns over the whole run. The review's 0.5 ns would have served too;
+       1 ns is the longest step at which halving changed no cell.
+     - ``make step-check``: 1 ns against 0.5 ns changes no cell at the
+       five corners. Review, 5 ns against 0.5 ns: 26 cells at ss_cold, 22
+       at sf_cold; present, 5 ns against 1 ns at ss_cold: 26 cells. keep_pct
+       at ss_cold in ``make montecarlo``: 88.7 to 94.9 % before, 97.7 to
+       100 % now.

@@ -115,8 +115,9 @@ XHOLD4C  G4   FULLON H4B VDD sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.15 ad=0.9744
 * Power-down pull-ups
 * ----------------------------------------------------------------------------
 * 0.42 um / 1 um hvt per unit gives about 9 uA, 150 uA in all. The gates
-* then rise in tens of nanoseconds while the clamp, about three times
-* stronger, keeps VVDD from being kicked above VDD through the Miller caps.
+* then rise in tens of nanoseconds. Until they pass the header threshold the
+* header is still on and keeps VVDD from being kicked above VDD through the
+* Miller caps.
 XPULL0   VG   PDB  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPULL1   G1   PDB  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPULL2   G2   PDB  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -144,14 +145,47 @@ XFULL4S  G4   FULLON F4  VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=
 XFULL4L  F4   VDD    VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=8 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * ----------------------------------------------------------------------------
-* VVDD clamp
+* VVDD clamps
 * ----------------------------------------------------------------------------
+* About 0.14 mA at tt (0.11 mA at ss_cold), near the Miller current of the
+* pull-ups. At OFF entry it lets VVDD fall only as fast as the pull-ups move
+* the gates, so the header turns off instead of fighting a clamp.
+XWEAK    VVDD CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
 * About 6 mA. It must hold VVDD within 0.1 V of VSS against the fast edges
 * at the start of ARM, where the word lines fall and the preset pulls VG
 * down through 2.2 pF. On the extracted array the word lines couple 120 fF
-* into VVDD, and 6 um (3 mA) let VVDD reach -109 mV there. At OFF entry it
-* fights the fully-on header for the few tens of nanoseconds the gate
-* pull-ups need, about 0.4 nJ.
-XCLAMP   VVDD CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* into VVDD, and 6 um (3 mA) let VVDD reach -109 mV there. In OFF it waits
+* for SG, so it never meets a conducting header.
+XCLAMP   VVDD SG    VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* ----------------------------------------------------------------------------
+* Strong clamp enable
+* ----------------------------------------------------------------------------
+* SG is CLAMP and (PD low, or VG up and VVDD low). The VVDD term is needed
+* because VG reaches the detector level at the start of the Miller plateau,
+* with VVDD still near VDD. A strong clamp there kicks the gates back below
+* the header threshold and the two fight again.
+
+* hvt like the header units, so VGLOW falls where the 16 units carry some
+* tens of microamperes (VG near 0.95 V at tt) against the 3 uA limiter.
+* The limiter conducts only in OFF.
+XDETP    VGLOW  VG     VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDETN    VGLOW  PD     VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XCLINVP  CLAMPB CLAMP  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCLINVN  CLAMPB CLAMP  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* AOI gate. XSGP4 against XSGN4 sets the VVDD level, near 0.6 V at tt, and
+* its 1 um length about 8 uA into SG, so the strong clamp comes on over a
+* few nanoseconds and the last of the Miller kick is small.
+XSGP1    SGP    CLAMPB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSGP2    SG     PD     SGP VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSGP3    SGQ    VGLOW  SGP VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSGP4    SG     VVDD   SGQ VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSGN1    SG     CLAMPB VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSGN2    SG     PD     SGN VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSGN3    SGN    VGLOW  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSGN4    SGN    VVDD   VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 .ends header

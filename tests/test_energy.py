@@ -39,3 +39,10 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert energy.main() == 1
+
+
+def test_off_entry_window_starts_at_en_falling():
+    lines = energy.off_entry_measures(8.7e-6)
+    assert "from=8.7e-06 to=8.9e-06" in lines[0]
+    assert lines[1].startswith(".meas tran off_entry_peak max par('-i(vdd)')")
+    assert "rise=1 td=8.7e-06" in lines[2]

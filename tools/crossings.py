@@ -6,7 +6,7 @@
 specification's ranges that the locked corners leave out, and print a table of
 the figures against their rows' limits.
 
-    python3 tools/crossings.py [--jobs 4] [--folder build/crossings]
+    python3 tools/crossings.py [--jobs 4] [--benches ramp,stability] [--folder build/crossings]
 """
 
 import argparse
@@ -70,9 +70,15 @@ def verdict(value, least, most):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "crossings")
     args = parser.parse_args(argv[1:])
-    cases = [(corner, bench) for corner in CROSSINGS for bench in BENCHES]
+    benches = args.benches.split(",")
+    unknown = [bench for bench in benches if bench not in BENCHES]
+    if unknown:
+        print(f"crossings: unknown bench {unknown[0]}", file=sys.stderr)
+        return 1
+    cases = [(corner, bench) for corner in CROSSINGS for bench in benches]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = dict(zip(cases, pool.map(lambda case: run(*case, args.folder), cases)))
 
@@ -81,6 +87,8 @@ def main(argv):
     print("|---|---|---|---|---|")
     for corner in CROSSINGS:
         for key, (bench, least, most) in LIMITS.items():
+            if bench not in benches:
+                continue
             figures = results[(corner, bench)]
             if isinstance(figures, str):
                 continue
@@ -90,7 +98,7 @@ def main(argv):
             missed += state != "met"
             print(f"| {corner} | {bench}.{key.split('.')[-1]} | {value if value is None else f'{value:.4g}'} "
                   f"| {limit} | {state} |")
-        for bench in BENCHES:
+        for bench in benches:
             if isinstance(results[(corner, bench)], str):
                 broken += 1
                 print(f"| {corner} | {bench} | run failed: {results[(corner, bench)]} | | failed |")

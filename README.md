@@ -34,7 +34,18 @@ rising to DONE against the 8 us limit, as the sequencer's testbench counts it.
 ```
 
 The header has a CLAMP input of its own, so the clamp stays on through ARM
-while PD is already low.
+while PD is already low. CLAMP switches a weak clamp (about 0.14 mA) at
+once, and the strong 12 um clamp only while PD is low (ARM) or once VG is up
+and VVDD low. At OFF entry the gates then rise through their current-limited
+pull-ups while the weak clamp sinks the Miller current, and the strong clamp
+never meets a conducting header.
+
+The model's inputs are read from the benches' own netlist (model/). Each
+array device is mapped to its cell and role by its nets in Magic's
+extraction, its drawn threshold shift is read after an operating point under
+the run's header, seed and ngspice start-up file, and each device's weight on
+the power-up comes from one cell driven by the VVDD waveform of the
+transistor ramp at the corner and code.
 
 ## 2 Results
 
@@ -175,18 +186,102 @@ every crossing.
 The runner's last line: `crossings: 5 figures missed, 0 runs failed`.
 
 `make montecarlo` (tools/montecarlo.py, k = 15, Magic's extraction of the
-array with its coupling capacitors, at the commit that brought this text)
-powered the array up for seeds 1 to 16 at the five corners, four runs at
-once. keep_pct compares each seed with the same seed at tt. Every seed kept
-at least 85 % of its cells at every corner.
+array with its coupling capacitors, the stability deck on its 1 ns step, at
+the commit that brought this text) powered the array up for seeds 1 to 16 at
+the five corners, five runs at once. keep_pct compares each seed with the
+same seed at tt. Every seed kept at least 94.5 % of its cells at every
+corner. On the 5 ns step of commit 8bd542f the least keep_pct was 88.7 % at
+ss_cold and 90.6 % at sf_cold; the cells that the step decided are gone.
 
 | corner | ones_pct least | mean | greatest | keep_pct least | mean | greatest | worst seed (keep) |
 |---|---|---|---|---|---|---|---|
 | tt | 44.9 | 50.1 | 54.3 | 100.0 | 100.0 | 100.0 | 1 |
-| ss_cold | 44.9 | 49.7 | 52.7 | 88.7 | 92.2 | 94.9 | 5 |
+| ss_cold | 44.9 | 50.0 | 53.9 | 97.7 | 98.7 | 100.0 | 10 |
 | ff_hot | 44.1 | 50.0 | 54.7 | 95.7 | 97.8 | 99.2 | 11 |
-| sf_cold | 44.5 | 50.0 | 55.5 | 90.6 | 94.0 | 96.1 | 5 |
+| sf_cold | 44.5 | 50.3 | 54.7 | 98.0 | 99.1 | 100.0 | 1 |
 | fs_hot | 44.5 | 50.1 | 54.7 | 94.5 | 96.4 | 98.0 | 11 |
+
+The same run printed the statistics of the 16 dies below. The inter-die HD
+is over the 120 seed pairs, the ones share of a bit is each of the 256
+positions' share of ones over the 16 seeds, and each correlation is over
+the 3,840 pairs of adjacent bits, beside the 95 % bound for no correlation
+at that count (1.96 / sqrt(3840)).
+
+| corner | inter-die HD % least | mean | greatest | ones share of a bit % least | greatest | horizontal correlation | vertical correlation | 95 % bound |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40.6 | 49.8 | 57.0 | 12.5 | 81.2 | -0.017 | +0.030 | 0.032 |
+| ss_cold | 41.8 | 49.9 | 55.9 | 12.5 | 81.2 | -0.019 | +0.036 | 0.032 |
+| ff_hot | 41.0 | 49.7 | 58.2 | 12.5 | 81.2 | -0.031 | +0.028 | 0.032 |
+| sf_cold | 40.6 | 49.7 | 57.4 | 12.5 | 81.2 | -0.015 | +0.037 | 0.032 |
+| fs_hot | 40.6 | 49.8 | 58.2 | 12.5 | 81.2 | -0.029 | +0.020 | 0.032 |
+
+The vertical correlation exceeds its bound at ss_cold and sf_cold, by about
+0.005 (2.2 and 2.3 standard deviations), and is positive at every corner,
+while the horizontal one stays within its bound and is negative. The
+vertical neighbours are the more strongly coupled (Q to Q 22.5 and 9.8 aF to
+the rows above and below, against 11.9 and 6.7 aF to the columns), and the
+cold corners are where the cells dwell longest near their trip point, so
+the coupling of facing nodes is the likely cause. A correlation of +0.037
+moves the chance that two vertical neighbours are equal from 50 % to about
+51.8 %. The layout repair (a static line between the facing nodes of
+vertically adjacent cells) has not been made, and the figure is listed in
+signoff/pending. The extreme ones shares (12.5 and 81.2 %, 2 and 13 of 16)
+show no bit aliasing beyond chance: with 16 fair draws, 256 positions are
+expected to hold about 0.5 positions with 2 ones or fewer and 2.7 with 13 or
+more.
+
+The power-up's time step was checked by `make step-check` (tools/step_check.py,
+seed 1, the stability deck at k = 15 on its 1 ns maximum step and on 0.5 ns,
+at the commit that brought this text). Halving the step changed no cell at
+any of the five corners. A copy of the deck on the former 5 ns step differed
+from 1 ns in 26 cells at ss_cold and in none at tt, and 2 ns in 3 cells at
+ss_cold. The evaluate deck keeps its 10 ns step: `python3 tools/step_check.py
+--deck bench/evaluate.sp --corners tt,ss_cold,ff_hot` against 5 ns gave
+bits_correct 256 in every run, ones_pct 48.83 against 48.05 % at tt, 48.83
+against 48.83 % at ss_cold and 48.05 against 48.05 % at ff_hot, and 2, 2
+and 0 cells that differ. That deck was not run at sf_cold and fs_hot, and
+the ramp deck (0.5 ns step) was not run at half of its step.
+
+The model's inputs were run at the same commit, seed 1. `make draw-check`
+printed six devices' drawn shifts equal to their printed digits in the
+model's deck, the stability deck and the evaluate deck (for example X1315,
+PL of r00c00, -10.9055 mV; X0, NR of r03c04, -19.9083 mV). `make
+sensitivities CORNER=tt` printed the weights below, in units of PL's own;
+the right-hand devices carry the opposite signs.
+
+| corner | code | weights | PL | NL | AL | split VVDD V |
+|---|---|---|---|---|---|---|
+| tt | 0 | power-up | +1.000 | +0.092 | +0.000 | 0.921 |
+| tt | 0 | static (V per V) | +0.335 | +0.608 | 0 | 0.921 |
+| tt | 15 | power-up | +1.000 | +0.113 | +0.000 | 0.655 |
+| tt | 15 | static (V per V) | +0.344 | +0.588 | 0 | 0.655 |
+
+`make sign-agreement` (k = 15) gave the share of cells whose offset's sign
+is their state in the stability deck's power-up at the same corner. The
+run recorded here started while the header's OFF-entry devices were being
+added, which leaves the array, the ramp and the power-up window as they
+are; its repeat on the final tree did not finish before this text.
+
+| corner | power-up weights % | static weights % | pull-ups alone % | s_NL |
+|---|---|---|---|---|
+| tt | 99.2 | 80.1 | 96.9 | +0.113 |
+| ss_cold | 99.2 | 77.3 | 98.8 | +0.043 |
+| ff_hot | 98.4 | 86.3 | 93.8 | +0.235 |
+| sf_cold | 98.4 | 81.2 | 94.9 | +0.161 |
+| fs_hot | 98.4 | 87.1 | 91.8 | +0.291 |
+
+The review's figures at tt were 99.2 % (one cell on the array's own VVDD),
+83.6 % (static) and 96.9 % (pull-ups alone).
+
+The energy by phase comes from `signoff sim signoff/isaprint.toml energy
+--corner tt --samples 2` at the same commit. The evaluation takes 0.460 and
+0.457 nJ (core 0.240 and 0.244, sequencer 0.221 and 0.213), against 0.758 nJ
+(core 0.538) before the two-step clamp. The 200 ns from EN falling take
+0.140 and 0.139 nJ (30 % of the total) against 0.435 nJ. The peak supply
+current there is 7.72 and 7.54 mA against 11.0 mA, which misses the
+project's 2 mA row; the header alone reads 0.334 mA in its unit testbench,
+so the rest comes from other blocks and the row is listed in
+signoff/pending.
 
 Each bench's time and peak memory, one run on this machine, are given below.
 Times are wall-clock with other runs beside it; memory is the largest
@@ -199,7 +294,7 @@ run where noted). Rows marked "before" were measured on an earlier design
 | evaluate   | 16.9 min              | 2.34 GB              | `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1`, extracted array, KLU, eight runs at once |
 | energy     | two simulations one after the other: the evaluate deck (14.3 to 14.7 min) and the sequencer alone (9.3 to 9.5 min) | about 2.3, then 1.8 GB | CI's run named above (ngspice's own elapsed time); memory from the evaluate row and, for the sequencer, from before |
 | powerdown  | 13.5 min (before)     | 3.4 GB (before)      | `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1`  |
-| stability  | three simulations, 41.8 s for the tt power-up | 1.7 GB (`ps`) | signoff sim at tt, KLU; `ps` during `make montecarlo`       |
+| stability  | three simulations (two at tt), 162 to 185 s for a power-up on the 1 ns step | 1.7 GB (`ps`) | `make step-check`, five runs at once, KLU; `ps` during `make montecarlo` |
 | ramp       | 1.8 min               | not measured         | signoff sim at tt                                                         |
 | abort      | 4.4 to 4.7 min        | not measured         | signoff sim at tt                                                         |
 | core_leak  | 16 to 21 s            | not measured         | signoff sim at tt                                                         |
@@ -245,7 +340,11 @@ under $PDK_ROOT are taken from the machine.
 | `make test`        | pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout`      | draws the array into build/gds/puf_array.gds and its picture into doc/       |
 | `make crossings`   | the shortest benches once at the crossings of the ranges, seed 1            |
-| `make montecarlo`  | the array's power-up for seeds 1 to 16 at the five corners                  |
+| `make montecarlo`  | the array's power-up for seeds 1 to 16 at the five corners, with the inter-die statistics |
+| `make sensitivities CORNER=tt` | each device's power-up and static weight at k = 0 and k = 15    |
+| `make step-check`  | the stability deck's power-up at its step and at half of it, five corners   |
+| `make sign-agreement` | the sign of each cell's offset against its power-up, three sets of weights, five corners |
+| `make draw-check`  | a few devices' drawn shifts in the model's deck and in two bench decks      |
 | `make tables`      | gm/ID tables of the kit's devices into doc/tables/                           |
 | `flow/run_flow.sh` | the sequencer through the stock OpenROAD flow to its final report, into build/flow |
 
@@ -261,6 +360,7 @@ The test command of the project is `make test`, which .ci/run calls.
 | layout/  | the array's gdstk script and its picture's generator         |
 | flow/    | the Yosys script that maps the sequencer to kit cells, and the OpenROAD flow's configuration, constraints and hooks |
 | signoff/ | configuration, the copied limits and the pending list        |
-| tools/   | generators, the hand runner, crossings, Monte Carlo, gm/ID tables |
-| tests/   | pytest for the measurement and generator code; cases/, faults/ |
+| model/   | the cell model's inputs: device map, drawn shifts, weights, offsets |
+| tools/   | generators, the hand runner, crossings, Monte Carlo, step and sign checks, gm/ID tables |
+| tests/   | pytest for the measurement, model and generator code; cases/, faults/ |
 | doc/     | design review, design failures, device tables, layout picture |
