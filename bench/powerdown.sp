@@ -58,6 +58,7 @@ Cdo15  dout15 0 5f
 .param en_rise=1.3u en_fall=3.0u pulses=60
 .param code=0 recode=0 t_recode=3u
 .include $ROOT/bench/stimulus.inc
+.include $ROOT/bench/host_clock.inc
 .include $ROOT/bench/host_drivers.inc
 
 .save vdd#branch v(done) v(en_pin) v(pd) v(xcore.vvdd)

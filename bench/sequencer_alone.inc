@@ -17,6 +17,7 @@ Xseq vdd 0 clk_pin rst_pin en_pin trim0_pin trim1_pin trim2_pin trim3_pin
 .include $ROOT/bench/host_drivers.inc
 .include $ROOT/bench/evaluation_timing.inc
 .include $ROOT/bench/stimulus.inc
+.include $ROOT/bench/host_clock.inc
 Vload vdd_load 0 {vdd}
 
 * ----------------------------------------------------------------------------

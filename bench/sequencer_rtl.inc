@@ -1,9 +1,10 @@
 * ============================================================================
 * sequencer_rtl.inc  RTL sequencer in d_cosim with kit-cell bridges
 * ============================================================================
-* Host pins enter Icarus from their drivers' outputs. Each control leaves
-* through a buffer on VDD, and each sense amplifier output is loaded by a
-* buffer input before it is sampled.
+* Host pins enter Icarus from their drivers' outputs, except the clock,
+* which is a digital source. Each control leaves through a buffer on VDD, and
+* each sense amplifier output is loaded by a buffer input before it is
+* sampled.
 
 * ----------------------------------------------------------------------------
 * Sense outputs into the sequencer
@@ -34,9 +35,19 @@ Xld15 d15 0 0 vdd vdd dl15 sky130_fd_sc_hd__buf_2
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/isaprint_seq.vvp"] delay=300p
 
-Ain [clk_pin rst_pin en_pin trim3_pin trim2_pin trim1_pin trim0_pin
+* The host clock: 20 MHz, first rising edge at 25 ns and 250 ps later in
+* the logic, near the analog pin's buffer and bridge. It reaches only the
+* sequencer, and as an analog pin its edges, two a cycle, set the time step
+* of the whole core: 0 to 1.3 us of the evaluation, with no control moving,
+* took 128 s with it and 20 s with this source (tt, seed 1).
+Vclkc clk_cntl 0 1
+Aclk  clk_cntl clk_d host_clock
+.model host_clock d_osc cntl_array=[0 2] freq_array=[20e6 20e6] duty_cycle=0.5
++ init_phase=0 rise_delay=250p fall_delay=250p
+
+Ain [rst_pin en_pin trim3_pin trim2_pin trim1_pin trim0_pin
 + dl15 dl14 dl13 dl12 dl11 dl10 dl9 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0]
-+ [clk_d rst_d en_d trim3_d trim2_d trim1_d trim0_d
++ [rst_d en_d trim3_d trim2_d trim1_d trim0_d
 + dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] bridge_in
 
 Aseq [clk_d rst_d en_d trim3_d trim2_d trim1_d trim0_d

@@ -1,11 +1,10 @@
 * ============================================================================
-* stimulus.inc  Host clock, reset, enable and trim
+* stimulus.inc  Host reset, enable and trim
 * ============================================================================
-* Set by .param in the deck: en_rise and en_fall (EN edges), pulses (clock
-* cycles before CLK stops low), code (TRIM when EN rises) and, from t_recode
-* on, recode.
+* Set by .param in the deck: en_rise and en_fall (EN edges), code (TRIM when
+* EN rises) and, from t_recode on, recode. The clock is the sequencer's own:
+* host_clock.inc for the mapped sequencer, sequencer_rtl.inc for the RTL.
 
-Vclk   clk_src   0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n {pulses})
 Vrst   rst_src   0 pwl(0 0 0.2u 0 0.2002u {vdd})
 Ven    en_src    0 pwl(0 0 {en_rise} 0 {en_rise+0.2n} {vdd} {en_fall} {vdd} {en_fall+0.2n} 0)
 Vtrim0 trim0_src 0 pwl(0 {vdd*(code-2*floor(code/2))} {t_recode} {vdd*(code-2*floor(code/2))} {t_recode+0.2n} {vdd*(recode-2*floor(recode/2))})

@@ -289,3 +289,22 @@ except where an entry names them. The later entries name theirs.
        the other runs of that moment to fit beside four ngspice in 20 GB
        (``-j 6`` for example), or the sequencer-alone deck must be shorter.
        Neither has been run in CI.
+   * - The stability deck's power-up at k = 15, on a 5 ns step, gave
+       keep_typical 90.2 % at ss_cold (seed 1) where 0.5 ns gave 98.0 %.
+     - The cells that part last at the cold corners dwell near their
+       metastable point for a few ns, and a 5 ns step decided them: against
+       1 ns it changed 26 cells at ss_cold, and 2 ns changed 3.
+     - The power-up runs on a maximum step of 1 ns. ``make step-check``
+       (1 ns against 0.5 ns, five corners, seed 1) then changes no cell at
+       any corner.
+   * - The first two-step OFF-entry clamp in the header's unit testbench
+       (bench/unit/header_off_tb.sp, tt) drew 2.05 to 2.32 mA in repeated
+       spikes and 42 pJ over the 200 ns after CLAMP rose.
+     - The strong clamp's gate followed the VG detector alone, which tripped
+       while VVDD was still near VDD. The strong clamp then pulled VVDD
+       down fast, its coupling kicked the segment gates back below the
+       detector's threshold, the strong clamp let go, and the cycle
+       repeated.
+     - The strong clamp also waits for VVDD low (the AOI of the header
+       takes both the detector and VVDD). The same testbench then peaks at
+       0.334 mA for 19.5 pJ.

@@ -134,14 +134,18 @@ ff_hot_cap_high (ff, 85 C, 1.98 V, cap high) and ss_cold_cap_low (ss, -40 C,
 1.62 V, cap low). Every run finished, and five ramp-time figures missed, all
 listed in signoff/pending. I_R is fixed, so T_k follows C_U VDD (design
 review, finding C4), while the split slopes stayed within their rows at
-every crossing.
+every crossing. The stability rows were run again on the 1 ns step of the
+power-up (`python3 tools/crossings.py --benches stability`, seed 1, with the
+two-step OFF-entry clamp in the header): the same three ramp-time figures
+missed, and each figure moved by at most one in its last printed digit; the table
+gives that run's stability figures.
 
 | crossing | figure | value | limit | verdict |
 |---|---|---|---|---|
 | ss_cold_1v98 | ramp.ramp_us | 0.2853 | 0.2 to 0.3 | met |
 | ss_cold_1v98 | ramp.slope_ratio | 0.9593 | 0.67 to 1.5 | met |
 | ss_cold_1v98 | stability.ramp_us | 4.706 | 3.2 to 4.8 | met |
-| ss_cold_1v98 | stability.slope_ratio | 0.9533 | 0.67 to 1.5 | met |
+| ss_cold_1v98 | stability.slope_ratio | 0.9532 | 0.67 to 1.5 | met |
 | ss_cold_1v98 | stability.t7_over_t15 | 0.5037 | 0.45 to 0.55 | met |
 | ss_cold_1v98 | evaluate.ones_pct | 48.44 | 35 to 65 | met |
 | ss_cold_1v98 | evaluate.bits_correct | 256 | 256 to  | met |
@@ -152,7 +156,7 @@ every crossing.
 | ff_hot_1v62 | ramp.ramp_us | 0.2121 | 0.2 to 0.3 | met |
 | ff_hot_1v62 | ramp.slope_ratio | 0.8884 | 0.67 to 1.5 | met |
 | ff_hot_1v62 | stability.ramp_us | 3.112 | 3.2 to 4.8 | missed |
-| ff_hot_1v62 | stability.slope_ratio | 1.018 | 0.67 to 1.5 | met |
+| ff_hot_1v62 | stability.slope_ratio | 1.019 | 0.67 to 1.5 | met |
 | ff_hot_1v62 | stability.t7_over_t15 | 0.5 | 0.45 to 0.55 | met |
 | ff_hot_1v62 | evaluate.ones_pct | 50.39 | 35 to 65 | met |
 | ff_hot_1v62 | evaluate.bits_correct | 256 | 256 to  | met |
@@ -162,8 +166,8 @@ every crossing.
 | ff_hot_1v62 | evaluate.vvdd_high_margin_mv | 88.99 | 0 to  | met |
 | ff_hot_cap_high | ramp.ramp_us | 0.3109 | 0.2 to 0.3 | missed |
 | ff_hot_cap_high | ramp.slope_ratio | 0.8591 | 0.67 to 1.5 | met |
-| ff_hot_cap_high | stability.ramp_us | 4.876 | 3.2 to 4.8 | missed |
-| ff_hot_cap_high | stability.slope_ratio | 1.086 | 0.67 to 1.5 | met |
+| ff_hot_cap_high | stability.ramp_us | 4.875 | 3.2 to 4.8 | missed |
+| ff_hot_cap_high | stability.slope_ratio | 1.087 | 0.67 to 1.5 | met |
 | ff_hot_cap_high | stability.t7_over_t15 | 0.4986 | 0.45 to 0.55 | met |
 | ff_hot_cap_high | evaluate.ones_pct | 49.61 | 35 to 65 | met |
 | ff_hot_cap_high | evaluate.bits_correct | 256 | 256 to  | met |
@@ -173,9 +177,9 @@ every crossing.
 | ff_hot_cap_high | evaluate.vvdd_high_margin_mv | 87.22 | 0 to  | met |
 | ss_cold_cap_low | ramp.ramp_us | 0.1968 | 0.2 to 0.3 | missed |
 | ss_cold_cap_low | ramp.slope_ratio | 1.015 | 0.67 to 1.5 | met |
-| ss_cold_cap_low | stability.ramp_us | 3.001 | 3.2 to 4.8 | missed |
+| ss_cold_cap_low | stability.ramp_us | 3.002 | 3.2 to 4.8 | missed |
 | ss_cold_cap_low | stability.slope_ratio | 0.9582 | 0.67 to 1.5 | met |
-| ss_cold_cap_low | stability.t7_over_t15 | 0.4983 | 0.45 to 0.55 | met |
+| ss_cold_cap_low | stability.t7_over_t15 | 0.4982 | 0.45 to 0.55 | met |
 | ss_cold_cap_low | evaluate.ones_pct | 48.83 | 35 to 65 | met |
 | ss_cold_cap_low | evaluate.bits_correct | 256 | 256 to  | met |
 | ss_cold_cap_low | evaluate.readout_us | 7.075 |  to 8 | met |
@@ -258,9 +262,10 @@ the right-hand devices carry the opposite signs.
 
 `make sign-agreement` (k = 15) gave the share of cells whose offset's sign
 is their state in the stability deck's power-up at the same corner. The
-run recorded here started while the header's OFF-entry devices were being
-added, which leaves the array, the ramp and the power-up window as they
-are; its repeat on the final tree did not finish before this text.
+first run started while the header's OFF-entry devices were being added,
+which leaves the array, the ramp and the power-up window as they are; its
+repeat on the tree with the finished header (`make sign-agreement`, seed 1)
+printed the same figures at all five corners, given below.
 
 | corner | power-up weights % | static weights % | pull-ups alone % | s_NL |
 |---|---|---|---|---|
