@@ -53,6 +53,11 @@ Xcore vdd 0 iref t0 t1 t2 t3 pd clamp preset start fullon
 .meas tran vvdd_max max v(xcore.vvdd) from=1.3u to=9.8u
 .meas tran vvdd_low_margin_mv  param='(vvdd_min+0.1)*1000'
 
+* OFF entry: the purge raises the word lines once the strong clamp holds VVDD
+.meas tran t_off   when v(en_pin)='vdd/2' fall=1
+.meas tran t_purge when v(xcore.wl0)='vdd/2' rise=1 td=8.7u
+.meas tran purge_delay_ns param='(t_purge-t_off)*1e9'
+
 * VVDD held at VSS through ARM, before START (ARM ends 7 cycles after EN)
 .meas tran vvdd_arm max v(xcore.vvdd) from=1.3u to=1.6u
 .meas tran vvdd_arm_margin_mv param='100-vvdd_arm*1000'

@@ -17,7 +17,7 @@ module isaprint_seq_tb;
 
   // Timeline of an evaluation
   localparam int  SYNC_EDGES    = 2;
-  localparam int  PURGE_EDGES   = 20;
+  localparam int  PURGE_EDGES   = 23;
   localparam int  ARM_EDGES     = 4;
   localparam int  FULLON_EDGES  = 2;
   localparam int  ROWS          = 16;

@@ -10,7 +10,7 @@ Xarray  vvdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 puf_array
 Xbias   vdd 0 iref pd iramp ramp_bias
 Xdriver vdd 0 pd preset start vg iramp ramp_driver
-Xheader vdd 0 vg vvdd t0 t1 t2 t3 fullon pd clamp header
+Xheader vdd 0 vg vvdd t0 t1 t2 t3 fullon pd clamp sg header
 Cvvdd   vvdd  0 60f
 Cvg     vg    0 15f
 Ciramp  iramp 0 10f

@@ -58,7 +58,7 @@ Rlink15 vvdda vvdd15 1e12
 Xbias0   vdd 0 iref0 pd iramp0 ramp_bias
 Xdriver0 vdd 0 pd preset start vg0 iramp0 ramp_driver
 Vhead0   vdd vddh0 0
-Xheader0 vddh0 0 vg0 gate0 vvdd0 tlow tlow tlow tlow fullon pd clamp header_split0
+Xheader0 vddh0 0 vg0 gate0 vvdd0 tlow tlow tlow tlow fullon pd clamp sg0 header_split0
 Cvvdd0   vvdd0  0 60f
 Cvg0     vg0    0 15f
 Ciramp0  iramp0 0 10f
@@ -83,7 +83,7 @@ Iload0   vvdd0 0 dc {iload0}
 Xbias15   vdd 0 iref15 pd iramp15 ramp_bias
 Xdriver15 vdd 0 pd preset start vg15 iramp15 ramp_driver
 Vhead15   vdd vddh15 0
-Xheader15 vddh15 0 vg15 gate15 vvdd15 thigh thigh thigh thigh fullon pd clamp header_split15
+Xheader15 vddh15 0 vg15 gate15 vvdd15 thigh thigh thigh thigh fullon pd clamp sg15 header_split15
 Cvvdd15   vvdd15  0 60f
 Cvg15     vg15    0 15f
 Ciramp15  iramp15 0 10f

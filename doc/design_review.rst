@@ -313,13 +313,21 @@ project's own beside the review's. The commands are those of README section
        the core's 0.538 nJ at tt, 11.0 mA peak.
      - minor
      - The header has a weak clamp (0.64/0.5 um, about 0.14 mA) on CLAMP,
-       and the 12 um clamp's gate is CLAMP and (PD low, or VG up and VVDD
-       low), so in ARM it acts as before and at OFF entry it follows once
-       the header is off.
-     - Row off_entry_peak_current (energy bench, tt, at most 2 mA).
+       and the 12 um clamp's gate SG is CLAMP and (PD low, or VG up and
+       VVDD low), so in ARM it acts as before and at OFF entry it follows
+       once the header is off. SG is also a header output: the row
+       decoder's purge waits for it and reaches the rows in four groups
+       about 2.8 ns apart, and OFF is held 23 cycles so that the purge
+       lasts at least 1 us. The row decoder has that port beside those of
+       the architecture's block list.
+     - Row off_entry_peak_current (energy bench, tt, at most 2 mA):
+       review 11.0 mA; with the two-step clamp alone 7.54 and 7.72 mA,
+       the purge's word lines against the held bit lines; present 1.13
+       and 1.11 mA, and 0.018 nJ over the 200 ns against 0.435 nJ.
        bench/unit/header_off_tb.sp at tt, the header alone from fully on:
-       5.98 mA and 368 pJ before, 0.334 mA and 19.5 pJ now. The whole
-       circuit's figures are in README section 2.
+       5.98 mA and 368 pJ before, 0.334 mA and 19.5 pJ now. The evaluate
+       bench prints purge_delay_ns, the time from EN falling to the first
+       purged word line.
    * - D5
      - A 5 ns step decided about a tenth of the cells at the cold corners.
      - serious

@@ -308,3 +308,19 @@ except where an entry names them. The later entries name theirs.
      - The strong clamp also waits for VVDD low (the AOI of the header
        takes both the detector and VVDD). The same testbench then peaks at
        0.334 mA for 19.5 pJ.
+   * - With the two-step clamp in, the whole circuit still peaked at 7.54
+       and 7.72 mA over the 200 ns after EN fell (``signoff sim
+       signoff/isaprint.toml energy --corner tt --samples 2``), against the
+       project's 2 mA row, while the header alone drew 0.334 mA.
+     - A copy of the energy bench's core deck (tt, seed 1) with each
+       block's supply current probed: PURGE rose with CLAMP and raised
+       every word line while the header was still on and the bit lines
+       were held low, so the cells ran VVDD into the bit-line holds. The
+       header carried 6.46 mA at the peak and 75.0 pC over the 200 ns, and
+       the 16 word lines rising in one edge drew 4.09 mA.
+     - The row decoder raises the word lines for the purge only once the
+       header's strong-clamp gate SG is high (header off, VVDD low), and in
+       four groups of four about 2.8 ns apart at tt. The same probed deck
+       then peaks at 1.15 mA, 10.2 pC over the 200 ns. The purge starts
+       about 85 ns after EN falls, so the sequencer holds OFF for 23
+       cycles instead of 20 to keep the purge itself at least 1 us long.

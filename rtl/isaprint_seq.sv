@@ -33,7 +33,10 @@ module isaprint_seq (
   // --------------------------------------------------------------------------
   localparam int ARM_CYCLES    = 4;
   localparam int FULLON_CYCLES = 2;
-  localparam int PURGE_CYCLES  = 20;
+  // The word lines rise for the purge only once the header's strong clamp
+  // holds VVDD, up to about 0.15 us after EN falls, so 23 cycles (1.15 us)
+  // keep the purge itself at least 1 us long.
+  localparam int PURGE_CYCLES  = 23;
 
   // The wait from START to FULLON is 5 cycles per unit plus 4, so VVDD has
   // passed 90 % of VDD at the slow end of the ramp-time spread.

@@ -4,7 +4,10 @@
 * Segment gates are VG (1 unit, always on), G1 (T0, 1 unit), G2 (T1, 2 units),
 * G3 (T2, 4 units) and G4 (T3, 8 units).
 
-.subckt header VDD VSS VG VVDD T0 T1 T2 T3 FULLON PD CLAMP
+.subckt header VDD VSS VG VVDD T0 T1 T2 T3 FULLON PD CLAMP SG
+* SG, the strong clamp's gate, is also an output: high once the header is
+* off and VVDD low in OFF, and through ARM. The row decoder's purge waits
+* for it.
 
 * ----------------------------------------------------------------------------
 * Header units

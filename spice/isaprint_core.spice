@@ -22,12 +22,12 @@ Xarray  VVDD VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL1
 * ----------------------------------------------------------------------------
 Xbias   VDD VSS IREF PD IRAMP ramp_bias
 Xdriver VDD VSS PD PRESET START VG IRAMP ramp_driver
-Xheader VDD VSS VG VVDD T0 T1 T2 T3 FULLON PD CLAMP header
+Xheader VDD VSS VG VVDD T0 T1 T2 T3 FULLON PD CLAMP SG header
 
 * ----------------------------------------------------------------------------
 * Row select
 * ----------------------------------------------------------------------------
-Xdecoder VDD VSS A0 A1 A2 A3 WLEN PURGE ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 row_decoder
+Xdecoder VDD VSS A0 A1 A2 A3 WLEN PURGE SG ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 row_decoder
 Xwl0  VDD VSS ROW0  WL0  wl_driver
 Xwl1  VDD VSS ROW1  WL1  wl_driver
 Xwl2  VDD VSS ROW2  WL2  wl_driver
@@ -90,6 +90,8 @@ Xsense15 VDD VSS SAE BL15 BLB15 D15 sense_amp
 * layout's extraction, and their short runs to the periphery are left out.
 Cvvdd  VVDD  VSS 60f
 Cvg    VG    VSS 15f
+* SG runs from the header to the row decoder, about 100 um.
+Csg    SG    VSS 20f
 Ciramp IRAMP VSS 10f
 Ciref  IREF  VSS 20f
 Cd0    D0    VSS 8f

@@ -58,7 +58,7 @@ CVG        VG       0      100f
 * ----------------------------------------------------------------------------
 * Device under test and array load
 * ----------------------------------------------------------------------------
-XHEADER  VDD VSS VG VVDD T0 T1 T2 T3 FULLON PD CLAMP header
+XHEADER  VDD VSS VG VVDD T0 T1 T2 T3 FULLON PD CLAMP SG header
 CWIRE    VVDD 0 60f
 CARRAY   VVDD 0 0.5p
 RARRAY   VVDD 0 20k

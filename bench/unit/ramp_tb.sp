@@ -59,7 +59,7 @@ IREAD    VVDD   0 PWL(0 0 {tread} 0 {tread+edge} 0.5m {tread+4*cycle} 0.5m {trea
 * ----------------------------------------------------------------------------
 * Device under test and array load
 * ----------------------------------------------------------------------------
-XHEADER  VDD 0 VG VVDD T0 T1 T2 T3 FULLON PD CLAMP header
+XHEADER  VDD 0 VG VVDD T0 T1 T2 T3 FULLON PD CLAMP SG header
 XDRIVER  VDD 0 PD PRESET START VG IRAMP ramp_driver
 XARRAY   VVDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 puf_array
 

@@ -38,7 +38,12 @@ while PD is already low. CLAMP switches a weak clamp (about 0.14 mA) at
 once, and the strong 12 um clamp only while PD is low (ARM) or once VG is up
 and VVDD low. At OFF entry the gates then rise through their current-limited
 pull-ups while the weak clamp sinks the Miller current, and the strong clamp
-never meets a conducting header.
+never meets a conducting header. The header passes the strong clamp's gate
+(SG) to the row decoder, whose purge raises the word lines only once SG is
+high, in four groups of four about 2.8 ns apart at tt, so the cells never
+run VVDD into the held bit lines and the word lines' charge is spread over
+four edges. The sequencer holds OFF for 23 cycles, so the purge itself
+lasts at least 1 us.
 
 The model's inputs are read from the benches' own netlist (model/). Each
 array device is mapped to its cell and role by its nets in Magic's
@@ -279,14 +284,16 @@ The review's figures at tt were 99.2 % (one cell on the array's own VVDD),
 83.6 % (static) and 96.9 % (pull-ups alone).
 
 The energy by phase comes from `signoff sim signoff/isaprint.toml energy
---corner tt --samples 2` at the same commit. The evaluation takes 0.460 and
-0.457 nJ (core 0.240 and 0.244, sequencer 0.221 and 0.213), against 0.758 nJ
-(core 0.538) before the two-step clamp. The 200 ns from EN falling take
-0.140 and 0.139 nJ (30 % of the total) against 0.435 nJ. The peak supply
-current there is 7.72 and 7.54 mA against 11.0 mA, which misses the
-project's 2 mA row; the header alone reads 0.334 mA in its unit testbench,
-so the rest comes from other blocks and the row is listed in
-signoff/pending.
+--corner tt --samples 2` (seeds 1 and 2) with the purge waiting for the
+strong clamp, on the sequencer's former 20-cycle OFF hold, which the OFF
+entry does not reach. The evaluation takes 0.340 and 0.330 nJ (core 0.122
+and 0.119, sequencer 0.221 and 0.208), against 0.758 nJ (core 0.538) before
+the two-step clamp and 0.460 nJ with the clamp alone. The 200 ns from EN
+falling take 0.018 nJ (5.4 to 5.6 % of the total) against 0.435 nJ, then
+0.140 nJ. The peak supply current there is 1.13 and 1.11 mA, which meets the
+project's 2 mA row, against 11.0 mA, then 7.7 mA: with the clamp alone the
+purge raised every word line while the header was still on (design failures
+list).
 
 Each bench's time and peak memory, one run on this machine, are given below.
 Times are wall-clock with other runs beside it; memory is the largest
