@@ -29,7 +29,10 @@ Xcore vdd 0 iref t0 t1 t2 t3 pd clamp preset start fullon
 .include $ROOT/bench/stimulus.inc
 
 * KLU: the default solver's figures, and the extracted array's coupled nets
-* solved several times faster (design failures list).
+* solved several times faster (design failures list). The 10 ns step stays:
+* at sf_cold (seed 1) the same 9 cells change between the runs on 10, 5, 2
+* and 1 ns, in no order with the step, so a shorter step does not settle
+* them (README, step check).
 .option klu
 .tran 10n 9.8u
 

@@ -25,7 +25,7 @@ from array_log import COLUMNS, ROWS, LogError, logic, ones_pct, read_cells, read
 import stability  # noqa: E402
 
 POSTS = {"evaluate": "bench/evaluate_post.py", "ramp": "bench/ramp_post.py"}
-TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s*$", re.M | re.I)
+TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)(?:\s+(\S+)\s+(\S+))?\s*$", re.M | re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$", re.M)
 
@@ -35,14 +35,20 @@ def seconds(word):
 
 
 def halved(deck, folder):
-    """A copy of the deck whose transient step is half its own, and that step."""
+    """A copy of the deck whose transient step is half its own, and that step:
+    the maximum step where the .tran line gives one, else the print step."""
     text = (ROOT / deck).read_text()
     found = TRAN.search(text)
     if not found:
         raise RuntimeError(f"{deck} has no plain .tran line")
-    step = seconds(found[1])
+    if found[4]:
+        step = seconds(found[4])
+        line = f".tran {seconds(found[1]) / 2:.4g} {found[2]} {found[3]} {step / 2:.4g}"
+    else:
+        step = seconds(found[1])
+        line = f".tran {step / 2:.4g} {found[2]}"
     copy = folder / f"{Path(deck).stem}_half_step.sp"
-    copy.write_text(text[:found.start()] + f".tran {step / 2:.4g} {found[2]}" + text[found.end():])
+    copy.write_text(text[:found.start()] + line + text[found.end():])
     return copy, step
 
 

@@ -143,56 +143,61 @@ every crossing. The stability rows were run again on the 1 ns step of the
 power-up (`python3 tools/crossings.py --benches stability`, seed 1, with the
 two-step OFF-entry clamp in the header): the same three ramp-time figures
 missed, and each figure moved by at most one in its last printed digit; the table
-gives that run's stability figures.
+gives that run's stability figures. The ramp and evaluate rows come from
+`python3 tools/crossings.py --benches ramp,evaluate` (seed 1) on the tree
+where the purge waits for the strong clamp and the sequencer holds OFF 23
+cycles; that run's evaluate deck had a 2 ns maximum step, which the deck no
+longer keeps (step check below). Its last line: `crossings: 2 figures
+missed, 0 runs failed`, the two k = 0 ramp times already listed.
 
 | crossing | figure | value | limit | verdict |
 |---|---|---|---|---|
-| ss_cold_1v98 | ramp.ramp_us | 0.2853 | 0.2 to 0.3 | met |
-| ss_cold_1v98 | ramp.slope_ratio | 0.9593 | 0.67 to 1.5 | met |
+| ss_cold_1v98 | ramp.ramp_us | 0.2855 | 0.2 to 0.3 | met |
+| ss_cold_1v98 | ramp.slope_ratio | 0.9594 | 0.67 to 1.5 | met |
 | ss_cold_1v98 | stability.ramp_us | 4.706 | 3.2 to 4.8 | met |
 | ss_cold_1v98 | stability.slope_ratio | 0.9532 | 0.67 to 1.5 | met |
 | ss_cold_1v98 | stability.t7_over_t15 | 0.5037 | 0.45 to 0.55 | met |
-| ss_cold_1v98 | evaluate.ones_pct | 48.44 | 35 to 65 | met |
+| ss_cold_1v98 | evaluate.ones_pct | 47.66 | 35 to 65 | met |
 | ss_cold_1v98 | evaluate.bits_correct | 256 | 256 to  | met |
 | ss_cold_1v98 | evaluate.readout_us | 7.075 |  to 8 | met |
-| ss_cold_1v98 | evaluate.vvdd_fullon_pct | 88.93 | 70 to  | met |
-| ss_cold_1v98 | evaluate.vvdd_low_margin_mv | 38.24 | 0 to  | met |
-| ss_cold_1v98 | evaluate.vvdd_high_margin_mv | 93.72 | 0 to  | met |
-| ff_hot_1v62 | ramp.ramp_us | 0.2121 | 0.2 to 0.3 | met |
+| ss_cold_1v98 | evaluate.vvdd_fullon_pct | 88.99 | 70 to  | met |
+| ss_cold_1v98 | evaluate.vvdd_low_margin_mv | 84.96 | 0 to  | met |
+| ss_cold_1v98 | evaluate.vvdd_high_margin_mv | 93.75 | 0 to  | met |
+| ff_hot_1v62 | ramp.ramp_us | 0.2123 | 0.2 to 0.3 | met |
 | ff_hot_1v62 | ramp.slope_ratio | 0.8884 | 0.67 to 1.5 | met |
 | ff_hot_1v62 | stability.ramp_us | 3.112 | 3.2 to 4.8 | missed |
 | ff_hot_1v62 | stability.slope_ratio | 1.019 | 0.67 to 1.5 | met |
 | ff_hot_1v62 | stability.t7_over_t15 | 0.5 | 0.45 to 0.55 | met |
-| ff_hot_1v62 | evaluate.ones_pct | 50.39 | 35 to 65 | met |
+| ff_hot_1v62 | evaluate.ones_pct | 50 | 35 to 65 | met |
 | ff_hot_1v62 | evaluate.bits_correct | 256 | 256 to  | met |
 | ff_hot_1v62 | evaluate.readout_us | 7.075 |  to 8 | met |
-| ff_hot_1v62 | evaluate.vvdd_fullon_pct | 99.93 | 70 to  | met |
-| ff_hot_1v62 | evaluate.vvdd_low_margin_mv | 40.36 | 0 to  | met |
-| ff_hot_1v62 | evaluate.vvdd_high_margin_mv | 88.99 | 0 to  | met |
-| ff_hot_cap_high | ramp.ramp_us | 0.3109 | 0.2 to 0.3 | missed |
-| ff_hot_cap_high | ramp.slope_ratio | 0.8591 | 0.67 to 1.5 | met |
+| ff_hot_1v62 | evaluate.vvdd_fullon_pct | 99.95 | 70 to  | met |
+| ff_hot_1v62 | evaluate.vvdd_low_margin_mv | 85.07 | 0 to  | met |
+| ff_hot_1v62 | evaluate.vvdd_high_margin_mv | 89.09 | 0 to  | met |
+| ff_hot_cap_high | ramp.ramp_us | 0.311 | 0.2 to 0.3 | missed |
+| ff_hot_cap_high | ramp.slope_ratio | 0.8593 | 0.67 to 1.5 | met |
 | ff_hot_cap_high | stability.ramp_us | 4.875 | 3.2 to 4.8 | missed |
 | ff_hot_cap_high | stability.slope_ratio | 1.087 | 0.67 to 1.5 | met |
 | ff_hot_cap_high | stability.t7_over_t15 | 0.4986 | 0.45 to 0.55 | met |
-| ff_hot_cap_high | evaluate.ones_pct | 49.61 | 35 to 65 | met |
+| ff_hot_cap_high | evaluate.ones_pct | 49.22 | 35 to 65 | met |
 | ff_hot_cap_high | evaluate.bits_correct | 256 | 256 to  | met |
 | ff_hot_cap_high | evaluate.readout_us | 7.075 |  to 8 | met |
-| ff_hot_cap_high | evaluate.vvdd_fullon_pct | 88.78 | 70 to  | met |
-| ff_hot_cap_high | evaluate.vvdd_low_margin_mv | 21.22 | 0 to  | met |
-| ff_hot_cap_high | evaluate.vvdd_high_margin_mv | 87.22 | 0 to  | met |
-| ss_cold_cap_low | ramp.ramp_us | 0.1968 | 0.2 to 0.3 | missed |
-| ss_cold_cap_low | ramp.slope_ratio | 1.015 | 0.67 to 1.5 | met |
+| ff_hot_cap_high | evaluate.vvdd_fullon_pct | 88.82 | 70 to  | met |
+| ff_hot_cap_high | evaluate.vvdd_low_margin_mv | 80.45 | 0 to  | met |
+| ff_hot_cap_high | evaluate.vvdd_high_margin_mv | 87.23 | 0 to  | met |
+| ss_cold_cap_low | ramp.ramp_us | 0.197 | 0.2 to 0.3 | missed |
+| ss_cold_cap_low | ramp.slope_ratio | 1.016 | 0.67 to 1.5 | met |
 | ss_cold_cap_low | stability.ramp_us | 3.002 | 3.2 to 4.8 | missed |
 | ss_cold_cap_low | stability.slope_ratio | 0.9582 | 0.67 to 1.5 | met |
 | ss_cold_cap_low | stability.t7_over_t15 | 0.4982 | 0.45 to 0.55 | met |
-| ss_cold_cap_low | evaluate.ones_pct | 48.83 | 35 to 65 | met |
+| ss_cold_cap_low | evaluate.ones_pct | 47.66 | 35 to 65 | met |
 | ss_cold_cap_low | evaluate.bits_correct | 256 | 256 to  | met |
 | ss_cold_cap_low | evaluate.readout_us | 7.075 |  to 8 | met |
 | ss_cold_cap_low | evaluate.vvdd_fullon_pct | 100 | 70 to  | met |
-| ss_cold_cap_low | evaluate.vvdd_low_margin_mv | 53.7 | 0 to  | met |
-| ss_cold_cap_low | evaluate.vvdd_high_margin_mv | 95.13 | 0 to  | met |
+| ss_cold_cap_low | evaluate.vvdd_low_margin_mv | 88.45 | 0 to  | met |
+| ss_cold_cap_low | evaluate.vvdd_high_margin_mv | 95.14 | 0 to  | met |
 
-The runner's last line: `crossings: 5 figures missed, 0 runs failed`.
+The first run's last line: `crossings: 5 figures missed, 0 runs failed`.
 
 `make montecarlo` (tools/montecarlo.py, k = 15, Magic's extraction of the
 array with its coupling capacitors, the stability deck on its 1 ns step, at
@@ -240,16 +245,29 @@ expected to hold about 0.5 positions with 2 ones or fewer and 2.7 with 13 or
 more.
 
 The power-up's time step was checked by `make step-check` (tools/step_check.py,
-seed 1, the stability deck at k = 15 on its 1 ns maximum step and on 0.5 ns,
-at the commit that brought this text). Halving the step changed no cell at
-any of the five corners. A copy of the deck on the former 5 ns step differed
-from 1 ns in 26 cells at ss_cold and in none at tt, and 2 ns in 3 cells at
-ss_cold. The evaluate deck keeps its 10 ns step: `python3 tools/step_check.py
---deck bench/evaluate.sp --corners tt,ss_cold,ff_hot` against 5 ns gave
-bits_correct 256 in every run, ones_pct 48.83 against 48.05 % at tt, 48.83
-against 48.83 % at ss_cold and 48.05 against 48.05 % at ff_hot, and 2, 2
-and 0 cells that differ. That deck was not run at sf_cold and fs_hot, and
-the ramp deck (0.5 ns step) was not run at half of its step.
+seed 1, the stability deck at k = 15 on its 1 ns maximum step and on 0.5 ns).
+Halving the step changed no cell at any of the five corners. A copy of the
+deck on the former 5 ns step differed from 1 ns in 26 cells at ss_cold and
+in none at tt, and 2 ns in 3 cells at ss_cold.
+
+The evaluate and ramp decks were run the same way at the five corners, seed
+1, with the purge waiting for the strong clamp (`python3 tools/step_check.py
+--deck bench/evaluate.sp --jobs 8`, and `--deck bench/ramp.sp`). The
+evaluate deck read every bit equal to its cell (bits_correct 256) in every
+run. Its ones fraction on 10 ns against 5 ns: 49.22 against 48.44 % at tt,
+48.83 and 48.83 at ss_cold, 49.61 and 49.22 at ff_hot, 49.22 and 47.66 at
+sf_cold, 49.22 and 49.22 at fs_hot, with 4, 6, 1, 4 and 0 cells that differ.
+sf_cold moves by 1.56 points, over the one point that lets a counted deck
+keep its step. The same deck on a 2 ns maximum step against 1 ns gave
+48.83 and 49.22, 47.66 and 47.66, 49.22 and 50.00, 49.61 and 48.44, 49.22
+and 49.22 % (3, 2, 2, 7 and 0 cells), so sf_cold still moves by 1.17
+points. At sf_cold the runs on 10, 5, 2 and 1 ns differ among themselves
+only in the same 9 cells, and in no order with the step (10 against 1 ns: 6
+cells; 5 against 1 ns: 2; 2 against 1 ns: 7), so a shorter step does not
+settle them. The deck keeps 10 ns, and the sf_cold figure is listed in
+signoff/pending. The ramp deck (k = 0, 0.5 ns against 0.25 ns) prints no
+cell states; its split figures moved by at most 0.0005 in slope ratio and
+0.03 mV in the first and median parting VVDD at every corner.
 
 The model's inputs were run at the same commit, seed 1. `make draw-check`
 printed six devices' drawn shifts equal to their printed digits in the
