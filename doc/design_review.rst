@@ -228,7 +228,9 @@ for k = 15. Present figures are in the README, section 2.
        of signoff is one ngspice at a time. CI's run at 82affe2 took 55.3
        minutes and peaked at 17.2 GB; the run at c9131fa took 63.2 minutes
        with the same figures, because the sequential energy bench ended last
-       (design failures list), so C6's time part is open again.
+       (design failures list). The RTL sequencer's clock is now a digital
+       source, whose edges no longer set the whole core's time step, and
+       CI's run at 992ba76 took 52.9 minutes and peaked at 16.4 GB.
      - The README's bench table gives time and peak memory of each bench,
        and the time and memory of CI's run.
 
@@ -338,4 +340,10 @@ project's own beside the review's. The commands are those of README section
        five corners. Review, 5 ns against 0.5 ns: 26 cells at ss_cold, 22
        at sf_cold; present, 5 ns against 1 ns at ss_cold: 26 cells. keep_pct
        at ss_cold in ``make montecarlo``: 88.7 to 94.9 % before, 97.7 to
-       100 % now.
+       100 % now. The evaluate deck keeps 10 ns: every read bit equals its
+       cell on 10 and 5 ns at the five corners, and its ones fraction
+       moves by at most 0.78 points except at sf_cold (1.56 points; 1.17
+       on 2 ns against 1 ns), where the runs on 10, 5, 2 and 1 ns differ
+       only in the same 9 cells, in no order with the step; that figure is
+       listed in signoff/pending. The ramp deck's figures moved by at most
+       0.0005 in slope ratio when its 0.5 ns step was halved.

@@ -284,11 +284,13 @@ except where an entry names them. The later entries name theirs.
        at one ngspice each and the memory at 17.2 GB. It started at minute
        23, ended at minute 51 and held back the planted faults, which start
        after the last bench, while every other bench had ended at minute 46.
-     - Not fixed yet. The energy bench is the last long bench to start, so
-       its length sets CI's time: its simulations side by side again need
-       the other runs of that moment to fit beside four ngspice in 20 GB
-       (``-j 6`` for example), or the sequencer-alone deck must be shorter.
-       Neither has been run in CI.
+     - The benches that hold the RTL sequencer take its clock as a digital
+       source. As an analog pin its edges set the time step of the whole
+       core for nothing analog: 0 to 1.3 us of the evaluation, with no
+       control moving, took 128 s with the pin and 20 s with the source
+       (tt, seed 1). The evaluate deck went from 14.3 to 16.9 minutes to
+       6.6 to 9.4, and CI's run on a clean clone of commit 992ba76 took
+       52.9 minutes, of which the sign-off of isaprint's rows took 38.6.
    * - The stability deck's power-up at k = 15, on a 5 ns step, gave
        keep_typical 90.2 % at ss_cold (seed 1) where 0.5 ns gave 98.0 %.
      - The cells that part last at the cold corners dwell near their

@@ -55,7 +55,7 @@ transistor ramp at the corner and code.
 ## 2 Results
 
 The rows below come from CI's run, `HOME=$(mktemp -d) bash .ci/run` in a
-clean clone of commit 82affe2: every bench on Magic's extraction of the drawn
+clean clone of commit 992ba76: every bench on Magic's extraction of the drawn
 array (capacitance only) and the schematics of the other blocks, at the five
 locked corners, seeds 1 and 2 where the row has samples. Each line is
 signoff's own text: the worst value, where it was, and the range over every
@@ -63,52 +63,52 @@ run. Figures of earlier designs are removed from this README.
 
 | Row | Verdict | Worst value, limit and where; range over every run |
 |---|---|---|
-| ones_fraction | met | 48.0469 % (at least 35, at most 65) at fs_hot sample 2; 10 values from 48.047 to 50.781 |
-| keep_typical | met | 90.2344 % (at least 85) at ss_cold sample 1; 10 values from 90.234 to 100 |
+| ones_fraction | met | 51.1719 % (at least 35, at most 65) at tt sample 2; 10 values from 48.828 to 51.172 |
+| keep_typical | met | 94.9219 % (at least 85) at fs_hot sample 1; 10 values from 94.922 to 100 |
 | hd_after_trim | open | there is no [[bench]] named model yet |
-| readout_time | met | 7.07542 us (at most 8) at sf_cold sample 2; 10 values from 7.0754 to 7.0754 |
-| powerdown_current | met | 38.4029 nA (at most 500) at ff_hot |
-| energy | met | 0.762192 nJ (at most 5) at tt sample 2; 2 values from 0.75811 to 0.76219 |
+| readout_time | met | 7.07529 us (at most 8) at ff_hot sample 1; 10 values from 7.0751 to 7.0753 |
+| powerdown_current | met | 39.6291 nA (at most 500) at ff_hot |
+| energy     | two simulations one after the other: the evaluate deck (6.2 to 6.5 min) and the sequencer alone (10.5 to 12.3 min) | about 2.3 (the evaluate row), then 1.8 GB (`ps`) | CI's run named above (ngspice's own elapsed time); the sequencer's memory by `ps` during it |
 | model_agreement | open | there is no [[bench]] named agreement yet |
-| ramp_time_slowest | met | 3.50382 us (at least 3.2, at most 4.8) at sf_cold sample 1; 10 values from 3.5038 to 4.4503 |
-| ramp_time_fastest | met | 0.227761 us (at least 0.2, at most 0.3) at sf_cold sample 1; 10 values from 0.22776 to 0.27197 |
+| ramp_time_slowest | met | 3.50388 us (at least 3.2, at most 4.8) at sf_cold sample 1; 10 values from 3.5039 to 4.4499 |
+| ramp_time_fastest | met | 0.2278 us (at least 0.2, at most 0.3) at sf_cold sample 1; 10 values from 0.2278 to 0.27209 |
 | function_typical | met | 256 bits (at least 256) at tt sample 1; 2 values from 256 to 256 |
 | function_every_corner | met | 256 bits (at least 256) at tt sample 1; 10 values from 256 to 256 |
-| ramp_loop_stability | met | 95.4506 deg (at least 45) at tt; 5 values from 95.451 to 101.57 |
+| ramp_loop_stability | met | 95.4485 deg (at least 45) at tt; 5 values from 95.448 to 101.56 |
 | logic_bench | met | 0 (at most 0) at tt |
 | logic_reset | met | 0 (at most 0) at tt |
-| flow_setup_slack | met | 37.658 ns (at least 0) at tt |
-| flow_hold_slack | met | 0.2329 ns (at least 0) at tt |
+| flow_setup_slack | met | 37.6796 ns (at least 0) at tt |
+| flow_hold_slack | met | 0.156 ns (at least 0) at tt |
 | flow_violations | met | 0 (at most 0) at tt |
-| vvdd_at_fullon | met | 96.0102 % (at least 70) at fs_hot sample 2; 10 values from 96.01 to 99.997 |
-| vvdd_above_vss | met | 21.0766 mV (at least 0) at ff_hot sample 1; 10 values from 21.077 to 53.827 |
-| vvdd_held_in_arm | met | 96.6383 mV (at least 0) at ff_hot sample 1; 10 values from 96.638 to 98.304 |
-| vvdd_below_vdd | met | 87.0696 mV (at least 0) at ff_hot sample 2; 10 values from 87.07 to 95.141 |
-| split_slope_fastest | met | 0.810121 (at least 0.67, at most 1.5) at fs_hot sample 2; 10 values from 0.81012 to 1.0317 |
-| split_slope_slowest | met | 0.964246 (at least 0.67, at most 1.5) at ss_cold sample 2; 10 values from 0.96425 to 1.0773 |
-| preset_error_fastest | met | 172.417 mV (at least -25, at most 250) at ff_hot sample 1; 10 values from 136.68 to 172.42 |
-| preset_error_slowest | met | -8.859 mV (at least -25, at most 50) at fs_hot sample 2; 10 values from -8.859 to 3.5477 |
-| preset_settled_fastest | met | 0.323424 mV (at most 5) at ss_cold sample 2; 10 values from 0.25187 to 0.32342 |
-| preset_settled_slowest | met | 0.9746 mV (at most 5) at sf_cold sample 2; 10 values from 0.2165 to 0.9746 |
-| ramp_time_middle | met | 0.497703 (at least 0.45, at most 0.55) at ss_cold sample 2; 10 values from 0.4977 to 0.50061 |
-| fullon_above_vss | met | 1597.19 mV (at least 0) at sf_cold sample 2; 10 values from 1597.2 to 1992.4 |
-| fullon_below_vdd | met | 98.2331 mV (at least 0) at tt sample 1; 10 values from 98.233 to 100.09 |
-| abort_vvdd_back | met | 17.8338 ns (at most 100) at sf_cold sample 1; 10 values from 4.8221 to 17.834 |
-| abort_above_vss | met | 99.9845 mV (at least 0) at fs_hot sample 1; 10 values from 99.984 to 100.01 |
-| abort_below_vdd | met | 720.009 mV (at least 0) at sf_cold sample 1; 10 values from 720.01 to 1084 |
-| core_powerdown_current | met | 9.75212 nA (at most 300) at ff_hot |
+| vvdd_at_fullon | met | 96.035 % (at least 70) at fs_hot sample 2; 10 values from 96.035 to 99.978 |
+| vvdd_above_vss | met | 80.5469 mV (at least 0) at ff_hot sample 1; 10 values from 80.547 to 88.743 |
+| vvdd_held_in_arm | met | 97.0945 mV (at least 0) at fs_hot sample 2; 10 values from 97.094 to 98.404 |
+| vvdd_below_vdd | met | 82.4583 mV (at least 0) at fs_hot sample 1; 10 values from 82.458 to 95.108 |
+| split_slope_fastest | met | 0.809763 (at least 0.67, at most 1.5) at fs_hot sample 2; 10 values from 0.80976 to 1.0315 |
+| split_slope_slowest | met | 0.964253 (at least 0.67, at most 1.5) at ss_cold sample 2; 10 values from 0.96425 to 1.0784 |
+| preset_error_fastest | met | 170.424 mV (at least -25, at most 250) at ff_hot sample 2; 10 values from 134.38 to 170.42 |
+| preset_error_slowest | met | -8.891 mV (at least -25, at most 50) at fs_hot sample 1; 10 values from -8.891 to 1.9454 |
+| preset_settled_fastest | met | 0.323207 mV (at most 5) at ss_cold sample 2; 10 values from 0.2554 to 0.32321 |
+| preset_settled_slowest | met | 0.3541 mV (at most 5) at ss_cold sample 2; 10 values from 0.1625 to 0.3541 |
+| ramp_time_middle | met | 0.497707 (at least 0.45, at most 0.55) at ss_cold sample 2; 10 values from 0.49771 to 0.50064 |
+| fullon_above_vss | met | 1597.21 mV (at least 0) at sf_cold sample 2; 10 values from 1597.2 to 1992.2 |
+| fullon_below_vdd | met | 98.1533 mV (at least 0) at ss_cold sample 1; 10 values from 98.153 to 100.08 |
+| abort_vvdd_back | met | 39.2294 ns (at most 100) at ss_cold sample 1; 10 values from 21.64 to 39.229 |
+| abort_above_vss | met | 99.9841 mV (at least 0) at fs_hot sample 2; 10 values from 99.984 to 100.01 |
+| abort_below_vdd | met | 714.749 mV (at least 0) at sf_cold sample 1; 10 values from 714.75 to 1085.3 |
+| core_powerdown_current | met | 10.1692 nA (at most 300) at ff_hot |
+| off_entry_peak_current | met | 1.1329 mA (at most 2) at tt sample 1; 2 values from 1.114 to 1.1329 |
 
-That run ended SIGNOFF OPEN for isaprint: 32 of 34 spec items met, and the
-two open rows, hd_after_trim and model_agreement, wait for the model and are
+That run ended SIGNOFF OPEN for isaprint: 33 of 35 spec items met, among
+them the project's OFF-entry row, and the two open rows, hd_after_trim and model_agreement, wait for the model and are
 in signoff/pending. The loop deck read 95.5 deg at tt, 96.3 at ss_cold, 98.4
 at ff_hot, 101.6 at sf_cold and 95.6 at fs_hot, with every cell held latched
 at DC (cell r00c00, which the deck prints, at VVDD at every corner; design
 failures list). The logic and flow rows run at one corner: the sequencer's
 testbench checks every output after every edge over its directed cases and
 400 seeded random evaluations, and the stock OpenROAD flow (sky130hd, slow
-and fast Liberty, 5 % derate) places and routes the sequencer's 267
-synthesised cells in 1.5 minutes. All three planted faults of isaprint were
-caught.
+and fast Liberty, 5 % derate) places and routes the sequencer. All three
+planted faults of isaprint were caught.
 signoff/puf_array.toml is in the same run (see below). The power-down
 figure comes from the transistor models at 85 C, as the row says; the kit's
 Liberty at ff_100C_1v95 puts the sequencer's cells alone near 1.2 uA (design
@@ -122,9 +122,10 @@ test chip of the power-up control thesis (Power-up control techniques for
 reproducible SRAM PUFs, section 4.1) gives 17,181 um2 for its 256-bit array
 with readout and power gates in 180 nm, of which the power control takes
 2,158 um2. In CI's run named above, `signoff run -j 7 signoff/puf_array.toml`
-ended SIGNOFF PASS: no DRC error in KLayout or Magic, LVS matched, extraction,
-its ones-fraction row 49.6 to 51.2 % at tt, ss_cold and ff_hot (seeds 1 and
-2), and the ring-column layout fault caught by LVS.
+ended SIGNOFF PASS: no DRC error in KLayout or Magic, LVS matched (1,536
+devices, 50 ports), extraction (1,737 fF of wiring), its ones-fraction row
+49.6 to 51.2 % at tt, ss_cold and ff_hot (seeds 1 and 2), and the
+ring-column layout fault caught by LVS.
 
 The macro's benches simulate Magic's extraction of the drawn array
 (capacitance only, with its coupling capacitors), on ngspice's KLU solver:
@@ -321,32 +322,31 @@ run where noted). Rows marked "before" were measured on an earlier design
 
 | Bench      | One run               | Peak memory          | Measured by                                                              |
 |------------|-----------------------|----------------------|--------------------------------------------------------------------------|
-| evaluate   | 16.9 min              | 2.34 GB              | `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1`, extracted array, KLU, eight runs at once |
+| evaluate   | 6.6 to 9.4 min        | 2.34 GB              | CI's run named above (ngspice's own elapsed time, seven runs at once); memory from `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1` before the clock source, extracted array, KLU |
 | energy     | two simulations one after the other: the evaluate deck (14.3 to 14.7 min) and the sequencer alone (9.3 to 9.5 min) | about 2.3, then 1.8 GB | CI's run named above (ngspice's own elapsed time); memory from the evaluate row and, for the sequencer, from before |
-| powerdown  | 13.5 min (before)     | 3.4 GB (before)      | `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1`  |
-| stability  | three simulations (two at tt), 162 to 185 s for a power-up on the 1 ns step | 1.7 GB (`ps`) | `make step-check`, five runs at once, KLU; `ps` during `make montecarlo` |
-| ramp       | 1.8 min               | not measured         | signoff sim at tt                                                         |
-| abort      | 4.4 to 4.7 min        | not measured         | signoff sim at tt                                                         |
+| powerdown  | 9.5 min               | 3.4 GB (before)      | CI's run named above (ngspice's own elapsed time), ff_hot; memory from `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1` on an earlier design |
+| stability  | three simulations (two at tt), up to 4.0 min for a power-up on the 1 ns step | 1.7 GB (`ps`) | CI's run named above (ngspice's own elapsed time, 0.5 to 4.0 min a simulation); `ps` during `make montecarlo` |
+| ramp       | 1.8 to 2.3 min        | not measured         | CI's run named above (ngspice's own elapsed time)                          |
+| abort      | 1.0 to 1.3 min        | 1.8 GB (`ps`)        | CI's run named above (ngspice's own elapsed time); `ps` during it           |
 | core_leak  | 16 to 21 s            | not measured         | signoff sim at tt                                                         |
 | ramp_loop  | 0.8 min (tt), 2.5 min (ss_cold) | 2.2 GB (/usr/bin/time -v, operating point alone) | `signoff sim signoff/isaprint.toml ramp_loop --corner tt --samples 0`, and at ss_cold; one array for both loops, KLU; 0.6 to 2.3 min in CI's run |
 | logic      | 2.5 s                 | not measured         | `signoff sim signoff/isaprint.toml logic --corner tt`                      |
 | flow       | 1.5 to 1.9 min        | 0.67 GB (/usr/bin/time -v) | `signoff sim signoff/isaprint.toml flow --corner tt`; two cores         |
 
-CI's run named above took 55.3 minutes on 8 cores and `.ci/run` exited with
-status 0. The same run on a clean clone of commit c9131fa, which changes only
-the README, the design review and the testbenches' shared include, gave the
-same figures and also exited with status 0, but took 63.2 minutes, over the
-60-minute budget: its energy bench started at minute 23 instead of 21 and,
-with its two simulations one after the other, ran until minute 51, while
-every other bench had ended at minute 46, and the planted faults start only
-after the last bench. CI's time is therefore not yet held within its budget
-(design failures list). The memory in use on the machine, read every 10 s during it (`free
--m`), peaked at 17.2 GB at minute 22 (minute 24 in the second run) with
-seven ngspice runs at once, within
-the 20 GB budget: every run of `signoff run -j 7` now holds one ngspice at a
-time. The run at commit 8bd542f, where the energy bench ran its two
-simulations side by side and the loop deck held two arrays, reached 21.4 GB
-with nine runs at once.
+CI's run named above took 52.9 minutes on 8 cores, with nothing else
+running, and `.ci/run` exited with status 0. The sign-off of isaprint's rows
+took 38.6 minutes of it, the planted faults 10.2 and signoff/puf_array.toml
+the rest after them. The memory in use on the machine, read every 10 s
+during it (`free -m`), peaked at 16.4 GB at minute 7 with seven ngspice
+runs at once, within the 20 GB budget: every run of `signoff run -j 7`
+holds one ngspice at a time. The benches that hold the RTL sequencer take
+its clock as a digital source (bench/sequencer_rtl.inc): as an analog pin,
+its two edges a cycle set the time step of the whole core, and the
+evaluate deck took 14.3 to 16.9 minutes. With that source it takes 6.6 to
+9.4 and the abort deck 1.0 to 1.3 instead of 4.4 to 4.7. The tree before,
+at commit 97c9020, took 87.6 minutes (5,257 s) in the CI of another
+machine, and was not run on this one; CI's run on a clean clone of c9131fa
+took 63.2 minutes here.
 
 ## 3 Sign-off
 
