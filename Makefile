@@ -9,7 +9,7 @@ KIT_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 STAMP     := build/.python-packages
 
 .PHONY: all deps layout extract fingerprint crossings montecarlo sensitivities step-check sign-agreement \
-        draw-check test tables clean
+        draw-check model-sweep noise-check datasheet-plots test tables clean
 
 all: build/isaprint_seq.vvp build/isaprint_seq_gates.spice spice/puf_array.spice bench/array_probes.inc \
      bench/split_probes.inc bench/latched_cells.inc bench/header_split.inc
@@ -96,10 +96,25 @@ sign-agreement: all deps extract
 draw-check: all deps extract
 	$(PYTHON) tools/draw_check.py --corner $(CORNER)
 
-# Seven runs at once, for a 20 GB budget: each run is one ngspice at a time,
-# a whole-circuit simulation holds about 2.3 GB and the power-down bench
-# 3.4 GB, so seven stay under 18 GB (README, bench table, with the peak of
-# CI's run).
+# ----------------------------------------------------------------------------
+# Cell model
+# ----------------------------------------------------------------------------
+model-sweep: all deps extract
+	$(PYTHON) tools/model_sweep.py --jobs 5
+
+noise-check: all deps extract
+	$(PYTHON) tools/noise_check.py --jobs 4
+
+# From the outputs of make model-sweep and of signoff's run of the model
+# rows (build/signoff/isaprint, or --values for another run's table)
+datasheet-plots: deps
+	$(PYTHON) tools/datasheet_plots.py
+
+# Seven runs at once, for a 20 GB budget: a whole-circuit simulation holds
+# about 2.3 GB and the power-down bench 3.8 GB, and every run holds one
+# ngspice at a time but the energy bench's, which holds two (4.1 GB). The
+# evaluate runs come first and have ended before the energy runs start, so
+# seven stay under 19 GB (README, bench table).
 test: all deps extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \

@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,14 +108,19 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
-        # The two simulations run one after the other: side by side, the two
-        # samples of this bench made four runs of about 2 GB each beside the
-        # other benches, and CI's memory went over its budget.
-        core, vdd, log = simulate(folder, "core", header, netlist, whole_circuit(), window,
-                                  off_entry_measures(en_fall))
+        # The two simulations run side by side, so that this bench, the
+        # longest, does not set the end of CI. Its two samples then hold
+        # four runs (2.3 and 1.8 GB each) for the core's 7 minutes, which
+        # CI's seven runs at once leave room for (README, bench table).
+        with ThreadPoolExecutor(2) as pool:
+            core_run = pool.submit(simulate, folder, "core", header, netlist, whole_circuit(), window,
+                                   off_entry_measures(en_fall))
+            sequencer_run = pool.submit(simulate, folder, "sequencer", header, netlist, sequencer_alone(en_fall),
+                                        window)
+            core, vdd, log = core_run.result()
+            sequencer, _, _ = sequencer_run.result()
         off_entry = energy_nj(value(log, "off_entry_charge"), 0.0, vdd)
         peak_ma, clamp_ns = 1e3 * value(log, "off_entry_peak"), 1e9 * (value(log, "t_clamp") - en_fall)
-        sequencer, _, _ = simulate(folder, "sequencer", header, netlist, sequencer_alone(en_fall), window)
     except (KeyError, OSError, SimulationError) as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1

@@ -347,3 +347,66 @@ project's own beside the review's. The commands are those of README section
        only in the same 9 cells, in no order with the step; that figure is
        listed in signoff/pending. The ramp deck's figures moved by at most
        0.0005 in slope ratio when its 0.5 ns step was halved.
+
+5 The cell model
+================
+
+The model of section 9 of the plan was built on the inputs above. The
+findings of the plan's reviews that bear on it are given below with what the
+model does and the run that shows it. Figures are from ``signoff sim
+signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+--samples 2`` and ``signoff sim signoff/isaprint.toml agreement --corner tt
+--samples 2`` (seeds 1 and 2), ``make model-sweep`` and ``make noise-check``
+(seed 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 36 30
+
+   * - Id
+     - Finding
+     - What the model does
+     - Run
+   * - R6
+     - Noise integrated to a fixed upper frequency grows as the ramp slows,
+       so the trim would always return k = 0.
+     - Each device's gate-referred noise is weighted by the cell's own
+       window, a two-sided exponential of its regeneration time tau and a
+       high-pass at the time T it has conducted when it parts, both taken
+       from one cell on the transistor ramp. White noise then goes as
+       1 / tau and flicker noise as ln(T / tau).
+     - tau is 7.3 ns at k = 0 and 87 ns at k = 15 (tt), T 0.11 and 1.11 us,
+       so T / tau hardly moves and flicker noise adds under 1 % to sigma.
+       White noise through the window stays near 1.0 mV at every code,
+       because the device's density goes as 1 / I and tau as C / g_m. The
+       trim picks k = 1 for seed 1 and k = 15 for seed 2, by one or two
+       unstable bits. Over the codes HD moves by 0.08 points at tt (1.65 to
+       1.73 %) and by 0.28 to 0.65 points at the other corners, so the
+       code has an optimum, but a shallow one.
+   * - S1
+     - The trim must be once per die at tt, kept at every corner.
+     - The model bench simulates the die at tt (both ends, every code) to
+       choose the code, and then the die at its own corner at that code.
+     - Seed 1 keeps k = 1 and seed 2 k = 15 at the five corners.
+   * - C1
+     - The slope where the cells split, not the nominal T_k, sets the
+       window.
+     - tau, T and the split VVDD come from one cell driven by the VVDD
+       waveform of the transistor ramp with the array, at the corner and
+       code.
+     - Split VVDD 0.916 V at k = 0 and 0.654 V at k = 15 (tt, seed 1), and
+       0.34 to 1.28 V over the corners and ends. The agreement bench reads
+       98.83 and 99.22 % (tt, seeds 1 and 2).
+   * - Noise check
+     - The model must agree with a seeded transient-noise run of one cell.
+     - ``make noise-check``: 300 power-ups a case of one cell with seeded
+       straight-line Gaussian noise sized from .noise, as a current g_m v_n
+       in each device's channel, 1 and 2 sigma past its flip point, at
+       k = 0 and k = 15.
+     - The cell lands the other way in 0.137 and 0.030 (k = 0) and 0.157
+       and 0.010 (k = 15) of the runs where the model gives 0.159 and
+       0.023, each within its 95 % interval, and the share does not move
+       with the noise's sample time. The same runs with the noise in
+       series with the gates miss (0.24 to 0.47), because a gate source
+       also drives its changes through the gate capacitance; that variant
+       is in the design failures list.

@@ -326,3 +326,47 @@ except where an entry names them. The later entries name theirs.
        then peaks at 1.15 mA, 10.2 pC over the 200 ns. The purge starts
        about 85 ns after EN falls, so the sequencer holds OFF for 23
        cycles instead of 20 to keep the purge itself at least 1 us long.
+   * - The first cell model referred the noise of the whole cell, its loop
+       opened at the switching point, to PL's gate through the static gain
+       (the model bench at tt, seed 1, run under tools/run_bench.py's
+       command environment): sigma 2.56 mV, HD 4.46 % at k = 15.
+     - That referral weighs NL's noise by g_m,NL / g_m,PL, about 1.7 where
+       the cell parts, while NL's threshold weighs 0.09 to 0.11 of PL's on
+       the power-up, so the same device counted differently as offset and
+       as noise.
+     - Each device's own gate-referred noise (PL and NL biased at the
+       switching point, drain current read through a current-controlled
+       source) is weighted by its power-up weight: sigma 1.02 mV, HD
+       1.63 % (same run, before the k = 0 step of the entry below).
+   * - The noise check with its noise in series with the gates (now
+       ``python3 tools/noise_check.py --gate``): one cell with seeded gate
+       noise sized from .noise landed the other way in 0.34 and 0.47 of 300
+       runs at 1 sigma past its flip point and 0.24 and 0.32 at 2 sigma,
+       where the model gives 0.16 and 0.023 (tt, k = 0 and k = 15, seed 1).
+     - A gate source drives its changes through the gate capacitance into
+       the cell's nodes, a current that grows with frequency and that the
+       channel's own noise does not make: the share at 2 sigma, k = 0, grew
+       from 0.16 to 0.24 and 0.42 as the noise's sample time shrank from
+       2.9 to 0.73 and 0.18 ns (README, noise check). A first variant with
+       drain-current noise sources landed low in more than half of its runs
+       at a positive offset, which points at an error of that variant; it
+       was not kept.
+     - The noise drives a current g_m v_n in each device's channel, g_m
+       being the device's present current times its g_m / I_D where the
+       cell parts, and the gate source keeps only the offset. ``make
+       noise-check`` then agrees in all four cases (0.137, 0.030, 0.157 and
+       0.010 against 0.159 and 0.023), and the share no longer moves with
+       the sample time (README, noise check).
+   * - The model's k = 0 ramp on the ramp deck's 5 ns print step put the
+       parting VVDD 14 mV off the same deck on 2.5 ns (tt), and HD at k = 0
+       0.12 points off.
+     - The k = 0 ramp rises 1.8 V in about 0.3 us, 30 mV a nanosecond.
+     - The model's ramp deck runs on a largest step of (k + 1) x 1 ns.
+       Halving it and the one-cell step (``python3 tools/model_sweep.py
+       --corners tt --half-step``) then moves HD by at most 0.009 points at
+       every code, and the trim keeps its code.
+   * - The agreement bench took 6.1 minutes where its power-up takes about
+       4, and printed a failed measure at its end.
+     - In batch mode ngspice runs a deck's own analyses again after a
+       control block that does not quit.
+     - Every control block that follows a deck's .tran ends with quit.

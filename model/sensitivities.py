@@ -1,8 +1,9 @@
 # ============================================================================
 # sensitivities.py  Weights of each device on one cell's power-up
 # ============================================================================
-"""Weights of the six devices of a cell on its power-up decision, and the
-static weights of its half-cells beside them.
+"""One cell's figures for the model at a corner and code: the weights of
+its six devices on the power-up decision, where and how fast it parts, and
+the gate-referred noise of its devices there.
 
 A weight is in units of the pull-up PL's own: a cell whose devices carry the
 drawn shifts dVth_j powers up as if PL alone carried sum_j s_j dVth_j. The
@@ -12,7 +13,13 @@ code. An offset in series with a device's gate stands for its shift, with
 the sign of the kit's delvto (a gate offset of -dVth). A bisection by count
 on PL's offset finds the flip point, once alone and once with +20 mV on each
 other left-hand device. The cell is symmetric, so s_PR = -s_PL, s_NR = -s_NL
-and s_AR = -s_AL.
+and s_AR = -s_AL. The static weights of the half-cell are printed beside
+them.
+
+The same cell 0.2 and 2 mV past its flip point parts by 20 mV a time
+tau ln 10 apart, which gives its regeneration time tau. Where it parts, PL
+and NL are biased at the half-cell's switching point and .noise gives each
+one's gate-referred density, flicker noise included (default solver).
 
     python3 -m model.sensitivities [--corner tt] [--codes 0,15]
 """
@@ -22,6 +29,8 @@ import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from .devices import LEFT, MapError, subcircuit
 from .draws import run
@@ -38,6 +47,18 @@ ONE_CELL_STEP = 0.5e-9
 WAVEFORM_STEP = 2e-9
 GATES = {"PL": "qb", "PR": "q", "NL": "qb", "NR": "q", "AL": "wl", "AR": "wl"}
 PRINTED = re.compile(r"^(flip|static)_(\w+) = (\S+)\s*$", re.M)
+SLOPE_SPAN = 0.1
+NOISE_POINTS = 10
+NOISE_BAND = (1.0, 1e11)
+# Every cell has parted by 70 % of VDD at every corner (1.12 V of 1.62 V at ss_cold).
+STOP_SHARE = 0.85
+# Largest step of the ramp's deck: (k + 1) x 1 ns, so the fast codes, whose
+# VVDD rises 1.8 V in 0.3 us, are not left to the 5 ns print step. Halving
+# 5 ns moved VVDD where the cell parts at k = 0 by 14 mV (tt).
+RAMP_STEP_PER_CODE = 1e-9
+# In batch mode ngspice runs the deck's analyses again after a control block
+# that does not quit.
+QUIT = "quit"
 
 
 def no_mismatch(header):
@@ -78,21 +99,41 @@ def node_loads(netlist, cell=INTERIOR):
 # ----------------------------------------------------------------------------
 # VVDD of the transistor ramp
 # ----------------------------------------------------------------------------
-def vvdd_waveform(folder, header, netlist, code):
-    """(times, volts) of VVDD in the power-up deck of the array and ramp at the code."""
+def supply(header):
+    """VDD of the corner, from the header's parameter line."""
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", header)
+    if not found:
+        raise MapError("the header sets no vdd")
+    return float(found[-1])
+
+
+def vvdd_waveform(folder, header, netlist, code, after=()):
+    """(times, volts, log) of VVDD in the power-up deck of the array and ramp at
+    the code, up to where every cell has parted; after: control lines run at
+    its end."""
     import stability  # the project's bench folder
 
     name = f"vvdd_k{code}"
-    extra = [".control", "run", f"wrdata {name}.txt v(vvdd)", ".endc"]
-    run(folder, name, stability.deck(header, netlist, code, cells=False, extra=extra))
+    extra = [".control", f"stop when v(vvdd) > {STOP_SHARE * supply(header):.4g}", "run",
+             f"wrdata {name}.txt v(vvdd)", *after, QUIT, ".endc"]
+    text = stability.deck(header, netlist, code, cells=False, extra=extra)
+    # the ramp's own measures would fail on the shortened run
+    text = "\n".join(line for line in text.split("\n") if not line.lower().startswith(".meas"))
+    text = re.sub(r"(?m)^(\.tran \S+ \S+)$", rf"\1 0 {(code + 1) * RAMP_STEP_PER_CODE:.4g}", text)
+    log = run(folder, name, text)
+    return (*read_waveform(Path(folder) / f"{name}.txt"), log)
+
+
+def read_waveform(path):
+    """(times, volts) of a waveform that ngspice's wrdata wrote."""
     times, volts = [], []
-    for line in (Path(folder) / f"{name}.txt").read_text().split("\n"):
+    for line in Path(path).read_text().split("\n"):
         words = line.split()
         if len(words) >= 2:
             times.append(float(words[0]))
             volts.append(float(words[1]))
     if len(times) < 10:
-        raise MapError(f"VVDD of k = {code} has {len(times)} points")
+        raise MapError(f"{path} holds {len(times)} points of a waveform")
     return times, volts
 
 
@@ -109,18 +150,28 @@ def thinned(times, volts, step=WAVEFORM_STEP):
 # ----------------------------------------------------------------------------
 # One cell
 # ----------------------------------------------------------------------------
-def cell_lines(loads):
-    lines = [
-        "XPL q  gpl vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-        "XPR qb gpr vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-        "XNL q  gnl 0 0 sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.3675 as=0.5985 pd=2.55 ps=4.77",
-        "XNR qb gnr 0 0 sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.3675 as=0.5985 pd=2.55 ps=4.77",
-        "XAL bl  gal q  0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.3675 pd=1.41 ps=2.55",
-        "XAR blb gar qb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.3675 pd=1.41 ps=2.55",
-        *[f"V{role.lower()} g{role.lower()} {GATES[role]} 0" for role in GATES],
-        "Vwl wl 0 0", "Vbl bl 0 0", "Vblb blb 0 0",
-    ]
-    lines += [f"Cload{index} {first} {second} {farads:.6g}" for index, (first, second, farads) in enumerate(loads)]
+def cell_lines(loads, prefix="", gates=None, vvdd="vvdd"):
+    """The cell with an offset source in series with each gate. gates maps a
+    role to the node its offset source starts from; a prefix names a copy."""
+    gates = {**GATES, **(gates or {})}
+
+    def node(name):
+        return {"0": "0", "vvdd": vvdd}.get(name, prefix + name)
+
+    sizes = {
+        "PL": ("q", "vvdd", "vvdd", "pfet", "w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"),
+        "PR": ("qb", "vvdd", "vvdd", "pfet", "w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"),
+        "NL": ("q", "0", "0", "nfet", "w=2.1 l=0.15 ad=0.3675 as=0.5985 pd=2.55 ps=4.77"),
+        "NR": ("qb", "0", "0", "nfet", "w=2.1 l=0.15 ad=0.3675 as=0.5985 pd=2.55 ps=4.77"),
+        "AL": ("bl", "q", "0", "nfet", "w=0.42 l=0.15 ad=0.1197 as=0.3675 pd=1.41 ps=2.55"),
+        "AR": ("blb", "qb", "0", "nfet", "w=0.42 l=0.15 ad=0.1197 as=0.3675 pd=1.41 ps=2.55"),
+    }
+    lines = [f"X{prefix}{role} {node(drain)} {node('g' + role.lower())} {node(source)} {node(body)} "
+             f"sky130_fd_pr__{kind}_01v8 {size}" for role, (drain, source, body, kind, size) in sizes.items()]
+    lines += [f"V{prefix}{role.lower()} {node('g' + role.lower())} {node(gates[role])} 0" for role in GATES]
+    lines += [f"V{prefix}{line} {node(line)} 0 0" for line in ("wl", "bl", "blb")]
+    lines += [f"C{prefix}load{index} {node(first)} {node(second)} {farads:.6g}"
+              for index, (first, second, farads) in enumerate(loads)]
     return lines
 
 
@@ -150,31 +201,57 @@ def bisection(name, probe_role, t_end):
     return lines
 
 
-def power_up_deck(header, loads, waveform):
+def parting(name, past, t_end):
+    """Control lines: time and VVDD where the cell, past mV beyond its flip
+    point, parts by 20 mV."""
+    return [f"alter vpl dc = -((flip_low + flip_high) / 2 + {past / 1000:.6g})",
+            f"tran {ONE_CELL_STEP:g} {t_end:.6g} 0 {ONE_CELL_STEP:g}",
+            f"meas tran t_{name} when v(q)=v(qb)+0.02 cross=last",
+            f"meas tran v_{name} find v(vvdd) when v(q)=v(qb)+0.02 cross=last",
+            f'echo "part_{name} = $&t_{name} $&v_{name}"']
+
+
+def noise_devices(vvdd="svdd"):
+    """PL and NL, each with its gate and drain at the switching point and its
+    drain current read out as volts, for the gate-referred noise of each."""
+    sizes = {"pl": ("pfet", vvdd, "w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"),
+             "nl": ("nfet", "0", "w=2.1 l=0.15 ad=0.3675 as=0.5985 pd=2.55 ps=4.77")}
+    lines = ["Vtrip trip 0 0"]
+    for role, (kind, rail, size) in sizes.items():
+        lines += [f"Xd{role} d{role} g{role}n {rail} {rail} sky130_fd_pr__{kind}_01v8 {size}",
+                  f"Vg{role}n g{role}n trip 0 ac 1", f"Vd{role} trip d{role} 0", f"Ho{role} o{role} 0 Vd{role} 1"]
+    return lines
+
+
+def cell_deck(header, loads, waveform, spectrum_file):
+    """One cell on the ramp's own VVDD: its flip points and its parting, and
+    at the VVDD where it parts, the half-cell's switching point and the
+    gate-referred noise of PL and NL biased there. spectrum_file takes the
+    device's role in place of {role}."""
     points = " ".join(f"{time:.6g} {volt:.5g}" for time, volt in waveform)
     t_end = waveform[-1][0]
+    # half-cell for the switching point: PL and NL take their gates from their own output
+    static = cell_lines(loads, "s", {"PL": "q", "NL": "q"}, "svdd")
     lines = ["* one cell on the ramp's own VVDD", no_mismatch(header).rstrip(), *cell_lines(loads),
-             f"Vvvdd vvdd 0 pwl({points})", ".option klu", ".control"]
-    lines += bisection("alone", None, t_end)
+             f"Vvvdd vvdd 0 pwl({points})", *static, "Vsvdd svdd 0 0", *noise_devices(), ".control"]
+
+    # flip points
+    lines += bisection("alone", None, t_end) + ["let flip_low = low", "let flip_high = high"]
     for role in ("NL", "AL"):
         lines += bisection(role, role, t_end)
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
 
+    # parting 0.2 and 2 mV past the flip point
+    lines += parting("near", 0.2, t_end) + parting("far", 2.0, t_end)
 
-def static_deck(header, loads, vvdd):
-    """The left half-cell's switching point at VVDD = vvdd: the inverter PL,
-    NL with its gates on its own output, alone and with +PROBE on PL and on NL."""
-    own_output = [line.replace(" qb 0", " q 0") if line.split()[0] in ("Vpl", "Vnl") else line
-                  for line in cell_lines(loads)]
-    lines = ["* switching point of the left half-cell", no_mismatch(header).rstrip(), *own_output,
-             f"Vvvdd vvdd 0 {vvdd:.5g}", ".control"]
-    for name, role in (("alone", None), ("PL", "PL"), ("NL", "NL")):
-        if role:
-            lines.append(f"alter v{role.lower()} dc = {-PROBE}")
-        lines += ["op", f'echo "static_{name} = $&v(q)"', "destroy all"]
-        if role:
-            lines.append(f"alter v{role.lower()} dc = 0")
+    # switching point and noise where the cell parts
+    lines += ["alter vsvdd dc = v_far", "op", 'echo "static_alone = $&v(sq)"', "alter vtrip dc = v(sq)"]
+    for role in ("PL", "NL"):
+        lines += [f"alter vs{role.lower()} dc = {-PROBE}", "op", f'echo "static_{role} = $&v(sq)"',
+                  f"alter vs{role.lower()} dc = 0"]
+    for role in ("pl", "nl"):
+        # the spectra are the plot before the integrated noise
+        lines += [f"noise v(o{role}) vg{role}n dec {NOISE_POINTS} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+                  "setplot previous", f"wrdata {spectrum_file.format(role=role)} inoise_spectrum"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -204,6 +281,32 @@ def flip_points(log):
     return found
 
 
+def partings(log):
+    """{name: (seconds, VVDD)} of the printed partings."""
+    found = {}
+    for name, time, volts in re.findall(r"^part_(\w+) = (\S+) (\S+)\s*$", log, re.M):
+        try:
+            found[name] = (float(time), float(volts))
+        except ValueError:
+            raise MapError(f"parting {name} is not a number: {time} {volts}") from None
+    for name in ("near", "far"):
+        if name not in found:
+            raise MapError(f"the cell did not part {name} its flip point")
+    return found
+
+
+def spectrum(path):
+    """(hertz, V^2/Hz) of the input-referred noise written by the cell deck."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+        table = np.array([[float(row[0]), float(row[1])] for row in rows])
+    except (OSError, ValueError, IndexError) as error:
+        raise MapError(f"noise spectrum {path} is unreadable: {error}") from None
+    if len(table) < 20 or not np.all(np.isfinite(table)) or np.any(table[:, 1] <= 0):
+        raise MapError(f"noise spectrum {path} has {len(table)} usable points")
+    return table[:, 0], table[:, 1] ** 2
+
+
 def weights_from_flips(flips):
     """{role: weight} for the six roles, from PL's flip points."""
     left = {"PL": 1.0, **{role: (flips["alone"] - flips[role]) / PROBE for role in ("NL", "AL")}}
@@ -218,37 +321,42 @@ def weights_from_static(points):
     return {**left, **{right: -left[mirror] for right, mirror in LEFT.items()}}
 
 
-def sensitivities(folder, header, netlist, code):
-    """Power-up weights, static weights and the split VVDD at the code."""
+def crossing(times, volts, level):
+    """First time the waveform rises through level."""
+    for index in range(1, len(volts)):
+        if volts[index - 1] < level <= volts[index]:
+            share = (level - volts[index - 1]) / (volts[index] - volts[index - 1])
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise MapError(f"VVDD never reaches {level:.3f} V")
+
+
+def sensitivities(folder, header, netlist, code, waveform=None):
+    """Everything the model takes from one cell at the code: power-up and
+    static weights, flip point, where and when it parts, how fast it
+    regenerates, the ramp's slope and conduction time there, and its noise."""
     folder = Path(folder)
     loads = node_loads(netlist)
-    times, volts = vvdd_waveform(folder, header, netlist, code)
-    waveform = thinned(times, volts)
-    log = run(folder, f"cell_k{code}", power_up_deck(header, loads, waveform))
+    times, volts = waveform or vvdd_waveform(folder, header, netlist, code)[:2]
+    log = run(folder, f"cell_k{code}", cell_deck(header, loads, thinned(times, volts), f"noise_k{code}_{{role}}.txt"))
     flips = flip_points(log)
-    dynamic = weights_from_flips(flips)
-    vsplit = split_level(folder, header, loads, waveform, flips["alone"], code)
-    points = printed(run(folder, f"static_k{code}", static_deck(header, loads, vsplit)), "static")
+    parts = partings(log)
+    points = printed(log, "static")
     if set(points) != {"alone", "PL", "NL"}:
         raise MapError(f"switching points missing at k = {code}")
-    return {"code": code, "power_up": dynamic, "static": weights_from_static(points), "split_vvdd": vsplit,
-            "flip_alone_mv": 1000.0 * flips["alone"]}
-
-
-def split_level(folder, header, loads, waveform, offset, code):
-    """VVDD at which the cell, 2 mV off its flip point, parts by 20 mV."""
-    lines = ["* parting of one cell", no_mismatch(header).rstrip(), *cell_lines(loads),
-             "Vvvdd vvdd 0 pwl(" + " ".join(f"{time:.6g} {volt:.5g}" for time, volt in waveform) + ")",
-             ".option klu", ".control", f"alter vpl dc = {-(offset + 0.002):.6g}",
-             f"tran {ONE_CELL_STEP:g} {waveform[-1][0]:.6g} 0 {ONE_CELL_STEP:g}",
-             "meas tran t_part when v(q)=v(qb)+0.02 cross=last",
-             "meas tran v_part find v(vvdd) when v(q)=v(qb)+0.02 cross=last",
-             'echo "split_vvdd = $&v_part"', ".endc", ".end", ""]
-    log = run(folder, f"split_k{code}", "\n".join(lines))
-    found = re.findall(r"^split_vvdd = (\S+)\s*$", log, re.M)
-    if not found:
-        raise MapError(f"the cell did not part at k = {code}")
-    return float(found[-1])
+    t_far, v_far = parts["far"]
+    regeneration = (parts["near"][0] - t_far) / np.log(10.0)
+    if regeneration <= 0:
+        raise MapError(f"the cell parts later 2 mV past its flip point than 0.2 mV past it at k = {code}")
+    vdd = max(volts)
+    slope = SLOPE_SPAN / (crossing(times, volts, v_far + SLOPE_SPAN / 2) - crossing(times, volts, v_far - SLOPE_SPAN / 2))
+    frequencies, density_pl = spectrum(folder / f"noise_k{code}_pl.txt")
+    frequencies_nl, density_nl = spectrum(folder / f"noise_k{code}_nl.txt")
+    if not np.allclose(frequencies, frequencies_nl):
+        raise MapError(f"the noise spectra of PL and NL are on different frequencies at k = {code}")
+    return {"code": code, "power_up": weights_from_flips(flips), "static": weights_from_static(points),
+            "split_vvdd": v_far, "flip_alone_mv": 1000.0 * flips["alone"], "regeneration_s": regeneration,
+            "conduction_s": t_far - crossing(times, volts, 0.1 * vdd), "slope_v_per_s": slope,
+            "trip_v": points["alone"], "frequencies": frequencies, "density": {"PL": density_pl, "NL": density_nl}}
 
 
 def main(argv):

@@ -1,0 +1,445 @@
+=====================================
+isaprint 256-bit SRAM PUF macro
+=====================================
+
+1 Description
+=============
+
+isaprint gives a SKY130 radio transceiver a device fingerprint of 256 bits at
+every wake-up. The fingerprint is the power-up state of a 16 x 16 array of
+symmetric 6T cells. The array supply VVDD rises on a ramp whose slope is set
+by a 4-bit code, so that mismatch rather than noise decides each cell. A
+sequencer runs one evaluation from the host's 20 MHz clock and sends the 16
+rows out one at a time.
+
+The header is a segmented PMOS switch (1, 1, 2, 4 and 8 units of
+pfet_01v8_hvt, each with a MIM Miller capacitor from gate to VVDD). The ramp
+driver discharges the selected units' gates with the 1 uA reference, so VVDD
+rises linearly in T_k = (k + 1) x 0.25 us at tt. Before the ramp, a preset
+loop holds the gates where the selected units together carry the ramp's own
+current, and a clamp holds VVDD at VSS. The rows are read through bit-line
+precharge and StrongARM sense amplifiers.
+
+The block diagram is given below.
+
+::
+
+   IREF --> ramp_bias --IRAMP--> ramp_driver --VG--> header --VVDD--+
+                                     ^             ^    ^           |
+                               PRESET START   T[3:0] FULLON PD CLAMP v
+   CLK RST_N EN TRIM --> sequencer --A WLEN PURGE--> row_decoder --WL--> puf_array 16 x 16
+                           |   ^                                           | BL, BLB
+                           |   +-- D[15:0] <-- sense_amp x 16 <-- precharge x 16
+   DOUT ROW VALID DONE <---+
+
+2 Pins
+======
+
+The macro has one supply domain. Every digital pin swings between VSS and
+VDD. The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     -
+   * - IREF
+     - input
+     - 1 uA from the host into the pin, sunk to VSS; pin voltage at most 1.0 V
+   * - CLK
+     - input
+     - 20 MHz
+   * - RST_N
+     - input
+     - asynchronous reset, active low
+   * - EN
+     - input
+     - high: evaluate once and hold the result; low: power down and purge
+   * - TRIM[3:0]
+     - input
+     - ramp code k, registered when EN rises
+   * - DOUT[15:0]
+     - output
+     - one row of the fingerprint
+   * - ROW[3:0]
+     - output
+     - row index of DOUT
+   * - VALID
+     - output
+     - high for one cycle per row
+   * - DONE
+     - output
+     - all 16 rows sent; held until EN falls
+
+3 Operating conditions
+======================
+
+The macro is characterised over the conditions below. The five corners of
+section 6 combine them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Clock CLK
+     -
+     - 20 MHz
+     -
+   * - Reference current IREF
+     -
+     - 1 uA
+     -
+
+The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives
+high), ff_hot (ff, 1.98 V, 85 C, passives low), sf_cold (sf, 1.62 V, -40 C)
+and fs_hot (fs, 1.98 V, 85 C).
+
+4 Operation
+===========
+
+An evaluation runs through the states below. Cycle counts are for code k.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Cycles
+     - Action
+   * - OFF
+     - at least 23
+     - PD high: VVDD clamped to VSS, word lines high, bit lines held low (the purge)
+   * - SYNC
+     - 2
+     - EN through a two-flop synchroniser, TRIM registered
+   * - ARM
+     - 4
+     - PD low: word lines low, ramp bias awake, PRESET holds VG, clamp on
+   * - RAMP
+     - 5 (k + 1) + 4
+     - START: clamp and preset released, VG falls at I_R, VVDD ramps and the cells decide
+   * - FULLON
+     - 2
+     - every segment gate to VSS, bit-line hold released
+   * - READ
+     - 3 x 16
+     - per row: precharge, word line on, sense amplifiers fire, D captured, VALID
+   * - DONE
+     - 1
+     - DONE high, outputs held until EN falls
+
+One evaluation at k = 15 takes 142 cycles (7.1 us) from EN rising to DONE.
+EN low forces OFF at once in any state. At OFF entry the header's gates rise
+against a weak clamp, and the strong clamp follows once the header is off.
+The purge raises the word lines in four groups of four only once the strong
+clamp is on. OFF is held for 23 cycles before a new EN is accepted, so every
+evaluation starts from a purged array. The curves of VVDD at four codes are
+shown in the figure below.
+
+.. image:: datasheet_vvdd.png
+
+Figure 1. VVDD of the transistor ramp at k = 0, 3, 7 and 15, tt, seed 1,
+extracted array, up to 85 % of VDD, where the model's ramp runs stop
+(``make model-sweep``, drawn by tools/datasheet_plots.py).
+
+5 Trim procedure
+================
+
+The code is trimmed once per die in production, at tt. The die's cell model
+(section 6.2) gives each code's flip probability for every cell. The trim
+picks the code with the fewest unstable bits (flip probability above 1 %),
+ties going to the lower HD and then to the lower code. The die keeps that
+code at every corner, and TRIM[3:0] is driven with it at every evaluation.
+The flip probability and the unstable bits of one die at every code and
+corner are shown below.
+
+.. image:: datasheet_flips.png
+
+Figure 2. Mean flip probability and unstable bits against code, seed 1, at
+the five corners (``make model-sweep``, model, drawn by
+tools/datasheet_plots.py). The trim at tt picks k = 1 for this die.
+
+In this model the code moves HD by 0.08 points at tt and by 0.28 to 0.65
+points at the other corners. The cell's white noise through its window
+stays near 1.0 mV at every code, because the device's density goes as 1 / I
+and the regeneration time as C / g_m, and flicker noise adds under 1 % to
+sigma. The code mostly moves the offsets' weights (the pull-downs weigh
+0.09 at k = 0 and 0.11 at k = 15 at tt), so the trim gains less than the
+technique's aim suggests.
+
+6 Characteristics
+=================
+
+6.1 Transistor, logic and flow rows
+-----------------------------------
+
+The rows below are the transistor-level, logic and flow rows. Each gives its
+limit, its worst value and where it was, and its source. Transistor rows
+simulate Magic's extraction of the drawn array (capacitance only) with the
+schematics of the other blocks. Every figure comes from CI's run on a clean
+clone of commit e522bfc (``make test``, seeds 1 and 2 where the row has
+samples), whose circuits are the ones described here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (where)
+     - Source
+   * - ones_fraction
+     - at least 35, at most 65 %
+     - 51.17 % (tt sample 2)
+     - transistors, extracted array
+   * - keep_typical
+     - at least 85 %
+     - 94.92 % (fs_hot sample 1)
+     - transistors, extracted array
+   * - readout_time
+     - at most 8 us
+     - 7.075 us (ff_hot sample 1)
+     - transistors, extracted array
+   * - powerdown_current
+     - at most 500 nA
+     - 39.63 nA (ff_hot)
+     - transistors, extracted array
+   * - energy
+     - at most 5 nJ
+     - 0.3209 nJ (tt sample 1)
+     - transistors, extracted array
+   * - ramp_time_slowest
+     - at least 3.2, at most 4.8 us
+     - 3.504 us (sf_cold sample 1)
+     - transistors, extracted array
+   * - ramp_time_fastest
+     - at least 0.2, at most 0.3 us
+     - 0.2278 us (sf_cold sample 1)
+     - transistors, extracted array
+   * - function_typical
+     - at least 256 bits
+     - 256 bits (tt sample 1)
+     - transistors, extracted array
+   * - function_every_corner
+     - at least 256 bits
+     - 256 bits (tt sample 1)
+     - transistors, extracted array
+   * - ramp_loop_stability
+     - at least 45 deg
+     - 95.45 deg (tt)
+     - transistors, extracted array
+   * - logic_bench
+     - at most 0
+     - 0 (tt)
+     - RTL, Icarus
+   * - logic_reset
+     - at most 0
+     - 0 (tt)
+     - RTL, Icarus
+   * - flow_setup_slack
+     - at least 0 ns
+     - 37.68 ns (tt)
+     - stock OpenROAD flow
+   * - flow_hold_slack
+     - at least 0 ns
+     - 0.156 ns (tt)
+     - stock OpenROAD flow
+   * - flow_violations
+     - at most 0
+     - 0 (tt)
+     - stock OpenROAD flow
+   * - vvdd_at_fullon
+     - at least 70 %
+     - 96.03 % (fs_hot sample 2)
+     - transistors, extracted array
+   * - vvdd_above_vss
+     - at least 0 mV
+     - 80.55 mV (ff_hot sample 1)
+     - transistors, extracted array
+   * - vvdd_held_in_arm
+     - at least 0 mV
+     - 97.09 mV (fs_hot sample 2)
+     - transistors, extracted array
+   * - vvdd_below_vdd
+     - at least 0 mV
+     - 82.46 mV (fs_hot sample 1)
+     - transistors, extracted array
+   * - ramp_time_fastest_typical
+     - at least 0.2, at most 0.3 us
+     - 0.2361 us (tt sample 1)
+     - transistors, extracted array; the tt runs of ramp_time_fastest, as the row is new
+   * - split_slope_fastest
+     - at least 0.67, at most 1.5
+     - 0.8098 (fs_hot sample 2)
+     - transistors, extracted array
+   * - split_slope_slowest
+     - at least 0.67, at most 1.5
+     - 0.9643 (ss_cold sample 2)
+     - transistors, extracted array
+   * - preset_error_fastest
+     - at least -25, at most 250 mV
+     - 170.4 mV (ff_hot sample 2)
+     - transistors, extracted array
+   * - preset_error_slowest
+     - at least -25, at most 50 mV
+     - -8.891 mV (fs_hot sample 1)
+     - transistors, extracted array
+   * - preset_settled_fastest
+     - at most 5 mV
+     - 0.3232 mV (ss_cold sample 2)
+     - transistors, extracted array
+   * - preset_settled_slowest
+     - at most 5 mV
+     - 0.3541 mV (ss_cold sample 2)
+     - transistors, extracted array
+   * - ramp_time_middle
+     - at least 0.45, at most 0.55
+     - 0.4977 (ss_cold sample 2)
+     - transistors, extracted array
+   * - fullon_above_vss
+     - at least 0 mV
+     - 1597 mV (sf_cold sample 2)
+     - transistors, extracted array
+   * - fullon_below_vdd
+     - at least 0 mV
+     - 98.15 mV (ss_cold sample 1)
+     - transistors, extracted array
+   * - abort_vvdd_back
+     - at most 100 ns
+     - 39.23 ns (ss_cold sample 1)
+     - transistors, extracted array
+   * - abort_above_vss
+     - at least 0 mV
+     - 99.98 mV (fs_hot sample 2)
+     - transistors, extracted array
+   * - abort_below_vdd
+     - at least 0 mV
+     - 714.7 mV (sf_cold sample 1)
+     - transistors, extracted array
+   * - core_powerdown_current
+     - at most 300 nA
+     - 10.17 nA (ff_hot)
+     - transistors, extracted array
+   * - off_entry_peak_current
+     - at most 2 mA
+     - 1.133 mA (tt sample 1)
+     - transistors, extracted array
+
+6.2 Model rows
+--------------
+
+The cell model (model/) reads each array device's drawn threshold shift from
+the benches' own netlist and seed, takes one cell's weights, regeneration
+time and gate-referred noise (.noise, flicker included) from simulations on
+the transistor ramp's own VVDD at the corner, and gives each cell's flip
+probability as below.
+
+::
+
+    p_i = Phi(-|V_os,i| / sigma),   HD = mean of 2 p_i (1 - p_i)
+
+The model rows are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (where)
+     - Source
+   * - hd_after_trim
+     - at most 5 %
+     - 2.263 % (ff_hot, seed 1)
+     - model
+   * - hd_after_trim_stretch
+     - at most 2 % (stretch)
+     - 2.263 % (ff_hot, seed 1), missed at ff_hot and ss_cold, seed 1
+     - model
+   * - model_agreement
+     - at least 95 %
+     - 98.83 % (tt, seed 1)
+     - model against transistors, extracted array
+
+HD after trim over both seeds runs from 1.60 to 2.26 %. Seed 1 is trimmed
+to k = 1 and seed 2 to k = 15, each with 15 to 25 unstable bits at its
+corners. The noise of the cell through its window is 0.94 to 1.19 mV and
+the offsets' spread 34.2 to 34.7 mV rms. The HD rows come from ``signoff
+sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+--samples 2`` and the agreement from ``signoff sim signoff/isaprint.toml
+agreement --corner tt --samples 2``, on the tree that brought this
+datasheet. The model's flip probability agrees with seeded transient-noise
+power-ups of one cell, 300 a case at 1 and 2 sigma past its flip point, at
+k = 0 and k = 15 (``make noise-check``, tt, seed 1: 0.137, 0.030, 0.157 and
+0.010 against 0.159 and 0.023).
+
+.. image:: datasheet_hd.png
+
+Figure 3. HD after trim at each corner, seeds 1 and 2 (model, the model bench's run named above,
+drawn by tools/datasheet_plots.py).
+
+7 Layout and area
+=================
+
+The array is drawn with gdstk (layout/puf_array.py). The cell is
+point-symmetric, cells meet their neighbours mirrored, and a ring of dummy
+cells with shorted devices surrounds the 16 x 16 array. The array is
+138.9 um by 67.1 um with its ring, 9,326 um2, or 7.63 um by 3.64 um a cell.
+It passes DRC in KLayout and Magic and matches its schematic in LVS
+(signoff/puf_array.toml). The other blocks are not drawn.
+
+.. image:: puf_array_layout.png
+
+Figure 4. The drawn array (layout/puf_array_png.py).
+
+8 What is not met
+=================
+
+The items below are open. The ramp time at the crossings, the vertical bit
+correlation and the evaluate deck's time step are listed with their reasons
+in the project's pending list, which CI prints; the stretch row is printed
+by the sign-off and gates nothing, and the blocks other than the array
+are judged as schematics, as the sign-off does for what stays schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - HD after trim, stretch
+     - At most 2 % is missed at ff_hot and ss_cold, seed 1 (section 6.2). The
+       stretch row gates nothing.
+   * - Ramp time at the crossings
+     - With a fixed I_R, T_0 reads 0.311 us at ff, 85 C, 1.98 V, cap high and
+       0.197 us at ss, -40 C, 1.62 V, cap low, and T_15 3.00 to 4.88 us at
+       three crossings, against 0.2 to 0.3 and 3.2 to 4.8 us. The slope where
+       the cells split does not move with VDD.
+   * - Vertical bit correlation
+     - Adjacent bits in a column correlate by +0.036 (ss_cold) and +0.037
+       (sf_cold) over 16 seeds against a 95 % bound of 0.032, likely through
+       the Q-to-Q coupling of vertically adjacent cells. The layout repair is
+       not made.
+   * - Time step of the evaluate deck at sf_cold
+     - Halving the step moves its ones fraction by 1.17 to 1.56 points in
+       the same 9 cells, over the one point that lets a counted deck keep its
+       step. Every read bit equals its cell in every run.
+   * - Blocks not drawn
+     - Only the array is drawn. The header, ramp driver and bias, row
+       decoder, word-line drivers, precharge and sense amplifiers are
+       simulated as schematics with estimated wire loads.

@@ -45,14 +45,34 @@ run VVDD into the held bit lines and the word lines' charge is spread over
 four edges. The sequencer holds OFF for 23 cycles, so the purge itself
 lasts at least 1 us.
 
-The model's inputs are read from the benches' own netlist (model/). Each
-array device is mapped to its cell and role by its nets in Magic's
-extraction, its drawn threshold shift is read after an operating point under
-the run's header, seed and ngspice start-up file, and each device's weight on
-the power-up comes from one cell driven by the VVDD waveform of the
-transistor ramp at the corner and code.
+The cell model (model/) reads its inputs from the benches' own netlist.
+Each array device is mapped to its cell and role by its nets in Magic's
+extraction, and its drawn threshold shift is read at the end of the
+transistor ramp's own deck, under the run's header, seed and ngspice
+start-up file. One cell, driven by the VVDD waveform of that ramp at the
+corner and code, gives each device's weight on the power-up, the cell's
+regeneration time, and, at the VVDD where it parts, the gate-referred noise
+of PL and NL from .noise (flicker included). For cell i at code k:
+
+    V_os,i   = sum_j s_j dVth_ij - flip point
+    sigma^2  = 2 sum_j s_j^2 integral S_j(f) |H(f)|^2 df       j = PL, NL
+    |H(f)|^2 = (2 pi f T)^2 / (1 + (2 pi f T)^2) / (1 + (2 pi f tau)^2)^2
+    p_i      = Phi(-|V_os,i| / sigma),   HD = mean 2 p_i (1 - p_i)
+
+tau is the regeneration time and T the time the cell has conducted when it
+parts. Noise slower than T is taken as the same at every wake-up, because
+the traps behind flicker noise settle in the long OFF time. The figures are
+simulated at k = 0 and k = 15 and taken for the codes between by (k + 1).
+The production trim picks, once per die at tt, the code with the fewest
+bits whose p exceeds 1 %, ties to the lower HD, and the die keeps that code
+at every corner, where the model bench simulates the chosen code itself.
+The datasheet (doc/datasheet.rst) gives the macro's characteristics, its
+trim and its curves.
 
 ## 2 Results
+
+The datasheet (doc/datasheet.rst) gives the macro's characteristics with
+their sources and runs, its operation and trim, and its curves.
 
 The rows below come from CI's run, `HOME=$(mktemp -d) bash .ci/run` in a
 clean clone of commit 992ba76: every bench on Magic's extraction of the drawn
@@ -65,11 +85,11 @@ run. Figures of earlier designs are removed from this README.
 |---|---|---|
 | ones_fraction | met | 51.1719 % (at least 35, at most 65) at tt sample 2; 10 values from 48.828 to 51.172 |
 | keep_typical | met | 94.9219 % (at least 85) at fs_hot sample 1; 10 values from 94.922 to 100 |
-| hd_after_trim | open | there is no [[bench]] named model yet |
+| hd_after_trim | met (later run) | 2.2627 % (at most 5) at ff_hot sample 1; 10 values from 1.597 to 2.2627; `signoff sim` run named below |
 | readout_time | met | 7.07529 us (at most 8) at ff_hot sample 1; 10 values from 7.0751 to 7.0753 |
 | powerdown_current | met | 39.6291 nA (at most 500) at ff_hot |
-| energy     | two simulations one after the other: the evaluate deck (6.2 to 6.5 min) and the sequencer alone (10.5 to 12.3 min) | about 2.3 (the evaluate row), then 1.8 GB (`ps`) | CI's run named above (ngspice's own elapsed time); the sequencer's memory by `ps` during it |
-| model_agreement | open | there is no [[bench]] named agreement yet |
+| energy | met | 0.320921 nJ (at most 5) at tt sample 1; 2 values from 0.31386 to 0.32092 |
+| model_agreement | met (later run) | 98.8281 % (at least 95) at tt sample 1; 2 values from 98.828 to 99.219; `signoff sim` run named below |
 | ramp_time_slowest | met | 3.50388 us (at least 3.2, at most 4.8) at sf_cold sample 1; 10 values from 3.5039 to 4.4499 |
 | ramp_time_fastest | met | 0.2278 us (at least 0.2, at most 0.3) at sf_cold sample 1; 10 values from 0.2278 to 0.27209 |
 | function_typical | met | 256 bits (at least 256) at tt sample 1; 2 values from 256 to 256 |
@@ -100,8 +120,12 @@ run. Figures of earlier designs are removed from this README.
 | off_entry_peak_current | met | 1.1329 mA (at most 2) at tt sample 1; 2 values from 1.114 to 1.1329 |
 
 That run ended SIGNOFF OPEN for isaprint: 33 of 35 spec items met, among
-them the project's OFF-entry row, and the two open rows, hd_after_trim and model_agreement, wait for the model and are
-in signoff/pending. The loop deck read 95.5 deg at tt, 96.3 at ss_cold, 98.4
+them the project's OFF-entry row. Its two open rows, hd_after_trim and
+model_agreement, waited for the model; their lines above come from the
+later `signoff sim` runs of the model and agreement benches named below.
+The project's row ramp_time_fastest_typical (at least 0.2, at most 0.3 us,
+tt alone) is newer than that run; the ramp bench's tt runs in it read
+0.236 and 0.242 us. The loop deck read 95.5 deg at tt, 96.3 at ss_cold, 98.4
 at ff_hot, 101.6 at sf_cold and 95.6 at fs_hot, with every cell held latched
 at DC (cell r00c00, which the deck prints, at VVDD at every corner; design
 failures list). The logic and flow rows run at one corner: the sequencer's
@@ -302,6 +326,79 @@ printed the same figures at all five corners, given below.
 The review's figures at tt were 99.2 % (one cell on the array's own VVDD),
 83.6 % (static) and 96.9 % (pull-ups alone).
 
+The cell model's rows come from `signoff sim signoff/isaprint.toml model
+--corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2` and `signoff sim
+signoff/isaprint.toml agreement --corner tt --samples 2` (seeds 1 and 2) on
+the tree that brought this text. The trim picks its code at tt and the die
+keeps it at every corner.
+
+| corner | seed | code | HD after trim % | unstable bits | sigma mV | HD at tt % |
+|---|---|---|---|---|---|---|
+| tt | 1 | 1 | 1.660 | 19 | 1.031 | 1.660 |
+| tt | 2 | 15 | 1.791 | 20 | 1.039 | 1.791 |
+| ss_cold | 1 | 1 | 2.116 | 25 | 1.189 | 1.660 |
+| ss_cold | 2 | 15 | 1.749 | 17 | 1.099 | 1.791 |
+| ff_hot | 1 | 1 | 2.263 | 21 | 1.065 | 1.660 |
+| ff_hot | 2 | 15 | 1.872 | 15 | 0.988 | 1.791 |
+| sf_cold | 1 | 1 | 1.685 | 21 | 0.945 | 1.660 |
+| sf_cold | 2 | 15 | 1.785 | 19 | 0.961 | 1.791 |
+| fs_hot | 1 | 1 | 1.597 | 19 | 1.018 | 1.660 |
+| fs_hot | 2 | 15 | 1.650 | 18 | 1.149 | 1.791 |
+
+The agreement bench powers the array up at k = 15 on the stability deck's 1 ns
+step and predicts each cell from the sign of its offset.
+
+| corner | seed | match % | ones % | predicted ones % | largest missed offset mV |
+|---|---|---|---|---|---|
+| tt | 1 | 98.83 | 49.61 | 49.22 | 1.181 |
+| tt | 2 | 99.22 | 50.00 | 50.00 | 1.002 |
+
+The model at every code (`make model-sweep`, seed 1) is in the datasheet's
+figure 2 and below, at the code that the trim at tt picks (k = 1). The code
+moves HD by about 0.1 point at tt: tau is 7.3 ns at k = 0 and 87 ns at
+k = 15 and T 0.11 and 1.11 us, so T / tau hardly moves, flicker noise adds
+under 1 % to sigma, and white noise through the window stays near 1.0 mV.
+The same sweep with the one-cell step and the ramp deck's largest step
+halved (`python3 tools/model_sweep.py --corners tt --half-step`) moved HD
+by at most 0.009 points at every code and kept the code.
+
+| corner | code | sigma mV | HD % | unstable bits | mean flip probability % |
+|---|---|---|---|---|---|
+| tt | 1 | 1.031 | 1.659 | 19 | 1.173 |
+| ss_cold | 1 | 1.170 | 2.107 | 25 | 1.439 |
+| ff_hot | 1 | 1.059 | 2.255 | 21 | 1.602 |
+| sf_cold | 1 | 0.917 | 1.599 | 19 | 1.095 |
+| fs_hot | 1 | 1.078 | 2.001 | 22 | 1.394 |
+
+`make noise-check` (run as `python3 tools/noise_check.py --jobs 5`, its four
+jobs made five; tt, seed 1, 300 power-ups a case, 4.6 min) agrees with the
+model in all four cases. One cell on
+the model's VVDD is offset 1 and 2 sigma past its flip point, and each of
+PL, NL, PR and NR carries seeded white noise sized from its gate-referred
+density, as a current g_m v_n in its channel (g_m / I_D read where the cell
+parts: 13.6 and 14.7 /V for PL, 25.1 and 25.7 /V for NL at k = 0 and 15).
+
+| code | offset | model sigma mV (white / with flicker) | model p (white / with flicker) | transient noise: landed low of runs | share, 95 % interval | agree |
+|---|---|---|---|---|---|---|
+| 0 | 1 sigma, 1.036 mV | 1.036 / 1.038 | 0.159 / 0.159 | 41 of 300 | 0.137, 0.102 to 0.180 | yes |
+| 0 | 2 sigma, 2.072 mV | 1.036 / 1.038 | 0.023 / 0.023 | 9 of 300 | 0.030, 0.016 to 0.056 | yes |
+| 15 | 1 sigma, 1.017 mV | 1.017 / 1.019 | 0.159 / 0.159 | 47 of 300 | 0.157, 0.120 to 0.202 | yes |
+| 15 | 2 sigma, 2.034 mV | 1.017 / 1.019 | 0.023 / 0.023 | 3 of 300 | 0.010, 0.003 to 0.029 | yes |
+
+The share does not move with the noise's sample time: at 2 sigma, k = 0,
+it reads 0 of 100, 9 of 300 and 1 of 100 for samples every 2.9, 0.73 and
+0.18 ns (`python3 tools/noise_check.py --codes 0 --sigmas 2 --repeats 100
+--sample-share 0.4`, and 0.025). The same runs with the noise in series
+with the gates (`python3 tools/noise_check.py --gate`) miss in all four
+cases, 103, 71, 140 and 96 of 300 in the order of the table, and their
+share at 2 sigma, k = 0, grows from 0.16 to 0.24 and 0.42 (50, 300 and 50
+runs) as the sample time shrinks from 2.9 to 0.73 and 0.18 ns. A gate
+source drives its changes through the gate capacitance into the cell's
+nodes, a current that grows with frequency and that the channel's own
+noise does not make. That variant stays in the tool, and its miss,
+which the growth with the sample time lays on the gate source rather
+than on the model, is in the design failures list.
+
 The energy by phase comes from `signoff sim signoff/isaprint.toml energy
 --corner tt --samples 2` (seeds 1 and 2) with the purge waiting for the
 strong clamp, on the sequencer's former 20-cycle OFF hold, which the OFF
@@ -322,19 +419,33 @@ run where noted). Rows marked "before" were measured on an earlier design
 
 | Bench      | One run               | Peak memory          | Measured by                                                              |
 |------------|-----------------------|----------------------|--------------------------------------------------------------------------|
-| evaluate   | 6.6 to 9.4 min        | 2.34 GB              | CI's run named above (ngspice's own elapsed time, seven runs at once); memory from `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1` before the clock source, extracted array, KLU |
-| energy     | two simulations one after the other: the evaluate deck (14.3 to 14.7 min) and the sequencer alone (9.3 to 9.5 min) | about 2.3, then 1.8 GB | CI's run named above (ngspice's own elapsed time); memory from the evaluate row and, for the sequencer, from before |
-| powerdown  | 9.5 min               | 3.4 GB (before)      | CI's run named above (ngspice's own elapsed time), ff_hot; memory from `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1` on an earlier design |
+| evaluate   | 6.6 to 11.2 min       | 2.34 GB (`ps`)       | CI's runs on 992ba76 and e522bfc (ngspice's own elapsed time, seven runs at once); memory by `ps` during `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1` |
+| energy     | two simulations side by side: the evaluate deck (6.2 to 7.5 min) and the sequencer alone (10.5 to 13.8 min) | 2.33 and 1.8 GB at once (`ps`) | CI's runs on 992ba76 and e522bfc, one after the other (ngspice's own elapsed time); side by side since, `signoff sim signoff/isaprint.toml energy --corner tt --samples 2 -j 2` (seeds 1 and 2, beside a 5-job noise check): core 6.1 and 6.3 min, sequencer 10.3 and 11.5 min, the bench 10.3 and 11.5 min; 0.314 and 0.321 nJ, OFF-entry peak 1.11 and 1.13 mA |
+| powerdown  | 9.5 to 11.3 min       | 3.80 GB (`ps`)       | CI's runs on 992ba76 and e522bfc (ngspice's own elapsed time), ff_hot; memory by `ps` during `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1` |
 | stability  | three simulations (two at tt), up to 4.0 min for a power-up on the 1 ns step | 1.7 GB (`ps`) | CI's run named above (ngspice's own elapsed time, 0.5 to 4.0 min a simulation); `ps` during `make montecarlo` |
 | ramp       | 1.8 to 2.3 min        | not measured         | CI's run named above (ngspice's own elapsed time)                          |
 | abort      | 1.0 to 1.3 min        | 1.8 GB (`ps`)        | CI's run named above (ngspice's own elapsed time); `ps` during it           |
 | core_leak  | 16 to 21 s            | not measured         | signoff sim at tt                                                         |
+| model      | 1.9 min at tt, 2.7 to 3.3 min elsewhere (with the tt die) | 1.72 GB (`ps`, the ramp deck with the array) | `signoff sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2 -j 5` |
+| agreement  | 3.3 min | 1.72 GB (`ps`) | `signoff sim signoff/isaprint.toml agreement --corner tt --samples 2` |
 | ramp_loop  | 0.8 min (tt), 2.5 min (ss_cold) | 2.2 GB (/usr/bin/time -v, operating point alone) | `signoff sim signoff/isaprint.toml ramp_loop --corner tt --samples 0`, and at ss_cold; one array for both loops, KLU; 0.6 to 2.3 min in CI's run |
 | logic      | 2.5 s                 | not measured         | `signoff sim signoff/isaprint.toml logic --corner tt`                      |
 | flow       | 1.5 to 1.9 min        | 0.67 GB (/usr/bin/time -v) | `signoff sim signoff/isaprint.toml flow --corner tt`; two cores         |
 
 CI's run named above took 52.9 minutes on 8 cores, with nothing else
-running, and `.ci/run` exited with status 0. The sign-off of isaprint's rows
+running, and `.ci/run` exited with status 0. CI's run on a clean clone of
+the next commit, e522bfc, which changed only documents, took 57.9 minutes
+(3,472 s) with the same verdicts; the per-run times in the table cover both.
+The model and agreement benches since add about 45 minutes of runs. To keep
+CI inside 60 minutes, the energy bench runs its two simulations side by
+side, and the IRAMP fault is aimed at ramp_time_fastest_typical, the
+fastest ramp time at tt alone: a fault's row runs its corners one after the
+other, and the fault stage took 10.4 minutes in the run on e522bfc for
+the five corners of ramp_time_fastest. signoff starts the runs in the order
+of the rows, so the ten evaluate runs (2.34 GB) have ended before the
+energy runs start, some 25 minutes in. The heaviest mix after that, the
+power-down run beside both energy runs and four runs of 1.72 GB, holds
+3.8 + 2 x 4.13 + 4 x 1.72 = 18.9 GB by the table's figures. The sign-off of isaprint's rows
 took 38.6 minutes of it, the planted faults 10.2 and signoff/puf_array.toml
 the rest after them. The memory in use on the machine, read every 10 s
 during it (`free -m`), peaked at 16.4 GB at minute 7 with seven ngspice
@@ -375,6 +486,9 @@ under $PDK_ROOT are taken from the machine.
 | `make step-check`  | the stability deck's power-up at its step and at half of it, five corners   |
 | `make sign-agreement` | the sign of each cell's offset against its power-up, three sets of weights, five corners |
 | `make draw-check`  | a few devices' drawn shifts in the model's deck and in two bench decks      |
+| `make model-sweep` | the cell model of one die at every code and corner, and VVDD at four codes  |
+| `make noise-check` | the model's flip probability against transient-noise power-ups of one cell  |
+| `make datasheet-plots` | the datasheet's curves from the model sweep and signoff's table of values |
 | `make tables`      | gm/ID tables of the kit's devices into doc/tables/                           |
 | `flow/run_flow.sh` | the sequencer through the stock OpenROAD flow to its final report, into build/flow |
 
@@ -390,7 +504,7 @@ The test command of the project is `make test`, which .ci/run calls.
 | layout/  | the array's gdstk script and its picture's generator         |
 | flow/    | the Yosys script that maps the sequencer to kit cells, and the OpenROAD flow's configuration, constraints and hooks |
 | signoff/ | configuration, the copied limits and the pending list        |
-| model/   | the cell model's inputs: device map, drawn shifts, weights, offsets |
+| model/   | the cell model: device map, drawn shifts, one cell's figures, window, flip probability, trim |
 | tools/   | generators, the hand runner, crossings, Monte Carlo, step and sign checks, gm/ID tables |
 | tests/   | pytest for the measurement, model and generator code; cases/, faults/ |
-| doc/     | design review, design failures, device tables, layout picture |
+| doc/     | datasheet and its curves, design review, design failures, device tables, layout picture |
