@@ -194,7 +194,7 @@ The rows below are the transistor-level, logic and flow rows. Each gives its
 limit, its worst value and where it was, and its source. Transistor rows
 simulate Magic's extraction of the drawn array (capacitance only) with the
 schematics of the other blocks. Every figure comes from CI's run on a clean
-clone of commit e522bfc (``make test``, seeds 1 and 2 where the row has
+clone of commit 9df6dc4 (``make test``, seeds 1 and 2 where the row has
 samples), whose circuits are the ones described here.
 
 .. list-table::
@@ -283,7 +283,7 @@ samples), whose circuits are the ones described here.
    * - ramp_time_fastest_typical
      - at least 0.2, at most 0.3 us
      - 0.2361 us (tt sample 1)
-     - transistors, extracted array; the tt runs of ramp_time_fastest, as the row is new
+     - transistors, extracted array
    * - split_slope_fastest
      - at least 0.67, at most 1.5
      - 0.8098 (fs_hot sample 2)
@@ -383,7 +383,8 @@ the offsets' spread 34.2 to 34.7 mV rms. The HD rows come from ``signoff
 sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
 --samples 2`` and the agreement from ``signoff sim signoff/isaprint.toml
 agreement --corner tt --samples 2``, on the tree that brought this
-datasheet. The model's flip probability agrees with seeded transient-noise
+datasheet, and CI's run on a clean clone of commit 9df6dc4 printed the same
+figures in every run. The model's flip probability agrees with seeded transient-noise
 power-ups of one cell, 300 a case at 1 and 2 sigma past its flip point, at
 k = 0 and k = 15 (``make noise-check``, tt, seed 1: 0.137, 0.030, 0.157 and
 0.010 against 0.159 and 0.023).

@@ -230,7 +230,11 @@ for k = 15. Present figures are in the README, section 2.
        with the same figures, because the sequential energy bench ended last
        (design failures list). The RTL sequencer's clock is now a digital
        source, whose edges no longer set the whole core's time step, and
-       CI's run at 992ba76 took 52.9 minutes and peaked at 16.4 GB.
+       CI's run at 992ba76 took 52.9 minutes and peaked at 16.4 GB. With
+       the model and agreement benches in, the energy bench's two
+       simulations run side by side again and the IRAMP fault holds a tt
+       row alone: CI's run at 9df6dc4 took 40.8 minutes and peaked at
+       19.1 GB.
      - The README's bench table gives time and peak memory of each bench,
        and the time and memory of CI's run.
 

@@ -5,10 +5,10 @@
 * strong-clamp gate, high once the header is off and VVDD is low, so the
 * purge never raises the word lines while the cells still hold VVDD at VDD
 * against the held bit lines (at OFF entry that drew 6.5 mA through the
-* header). The purge reaches the rows in four groups of four, about 2 ns
-* apart at tt, so the word lines' charge is not drawn in one edge. Every
-* PMOS is hvt because each gate holds VDD across one of its devices in
-* power-down.
+* header). The purge reaches the rows in four groups of four, 2.8 ns apart
+* at tt as the word lines rise and 1.5 ns as they fall, so the word lines'
+* charge is not drawn in one edge. Every PMOS is hvt because each gate
+* holds VDD across one of its devices in power-down.
 
 * ----------------------------------------------------------------------------
 * Gates
@@ -46,8 +46,9 @@ XNC     M2     C      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0
 
 * Delay stage of the purge groups: a long inverter, then a minimum one that
 * restores the edge. L = 4 um of each polarity gives about 8 uA into some
-* 15 fF, near 2 ns at tt for either edge, longer than a group's word-line
-* edge (0.5 ns).
+* 15 fF; the groups then part by 2.8 ns at tt as the word lines rise and
+* 1.5 ns as they fall (the decoder alone on a hand deck), longer than a
+* group's word-line edge (0.5 ns).
 .subckt rd_delay VDD VSS A Y
 XPL     MID    A      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=4    ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNL     MID    A      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42

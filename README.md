@@ -75,7 +75,7 @@ The datasheet (doc/datasheet.rst) gives the macro's characteristics with
 their sources and runs, its operation and trim, and its curves.
 
 The rows below come from CI's run, `HOME=$(mktemp -d) bash .ci/run` in a
-clean clone of commit 992ba76: every bench on Magic's extraction of the drawn
+clean clone of commit 9df6dc4: every bench on Magic's extraction of the drawn
 array (capacitance only) and the schematics of the other blocks, at the five
 locked corners, seeds 1 and 2 where the row has samples. Each line is
 signoff's own text: the worst value, where it was, and the range over every
@@ -85,11 +85,11 @@ run. Figures of earlier designs are removed from this README.
 |---|---|---|
 | ones_fraction | met | 51.1719 % (at least 35, at most 65) at tt sample 2; 10 values from 48.828 to 51.172 |
 | keep_typical | met | 94.9219 % (at least 85) at fs_hot sample 1; 10 values from 94.922 to 100 |
-| hd_after_trim | met (later run) | 2.2627 % (at most 5) at ff_hot sample 1; 10 values from 1.597 to 2.2627; `signoff sim` run named below |
+| hd_after_trim | met | 2.2627 % (at most 5) at ff_hot sample 1; 10 values from 1.597 to 2.2627 |
 | readout_time | met | 7.07529 us (at most 8) at ff_hot sample 1; 10 values from 7.0751 to 7.0753 |
 | powerdown_current | met | 39.6291 nA (at most 500) at ff_hot |
 | energy | met | 0.320921 nJ (at most 5) at tt sample 1; 2 values from 0.31386 to 0.32092 |
-| model_agreement | met (later run) | 98.8281 % (at least 95) at tt sample 1; 2 values from 98.828 to 99.219; `signoff sim` run named below |
+| model_agreement | met | 98.8281 % (at least 95) at tt sample 1; 2 values from 98.828 to 99.219 |
 | ramp_time_slowest | met | 3.50388 us (at least 3.2, at most 4.8) at sf_cold sample 1; 10 values from 3.5039 to 4.4499 |
 | ramp_time_fastest | met | 0.2278 us (at least 0.2, at most 0.3) at sf_cold sample 1; 10 values from 0.2278 to 0.27209 |
 | function_typical | met | 256 bits (at least 256) at tt sample 1; 2 values from 256 to 256 |
@@ -104,6 +104,7 @@ run. Figures of earlier designs are removed from this README.
 | vvdd_above_vss | met | 80.5469 mV (at least 0) at ff_hot sample 1; 10 values from 80.547 to 88.743 |
 | vvdd_held_in_arm | met | 97.0945 mV (at least 0) at fs_hot sample 2; 10 values from 97.094 to 98.404 |
 | vvdd_below_vdd | met | 82.4583 mV (at least 0) at fs_hot sample 1; 10 values from 82.458 to 95.108 |
+| ramp_time_fastest_typical | met | 0.236116 us (at least 0.2, at most 0.3) at tt sample 1; 2 values from 0.23612 to 0.24183 |
 | split_slope_fastest | met | 0.809763 (at least 0.67, at most 1.5) at fs_hot sample 2; 10 values from 0.80976 to 1.0315 |
 | split_slope_slowest | met | 0.964253 (at least 0.67, at most 1.5) at ss_cold sample 2; 10 values from 0.96425 to 1.0784 |
 | preset_error_fastest | met | 170.424 mV (at least -25, at most 250) at ff_hot sample 2; 10 values from 134.38 to 170.42 |
@@ -119,24 +120,24 @@ run. Figures of earlier designs are removed from this README.
 | core_powerdown_current | met | 10.1692 nA (at most 300) at ff_hot |
 | off_entry_peak_current | met | 1.1329 mA (at most 2) at tt sample 1; 2 values from 1.114 to 1.1329 |
 
-That run ended SIGNOFF OPEN for isaprint: 33 of 35 spec items met, among
-them the project's OFF-entry row. Its two open rows, hd_after_trim and
-model_agreement, waited for the model; their lines above come from the
-later `signoff sim` runs of the model and agreement benches named below.
-The project's row ramp_time_fastest_typical (at least 0.2, at most 0.3 us,
-tt alone) is newer than that run; the ramp bench's tt runs in it read
-0.236 and 0.242 us. The loop deck read 95.5 deg at tt, 96.3 at ss_cold, 98.4
-at ff_hot, 101.6 at sf_cold and 95.6 at fs_hot, with every cell held latched
-at DC (cell r00c00, which the deck prints, at VVDD at every corner; design
-failures list). The logic and flow rows run at one corner: the sequencer's
-testbench checks every output after every edge over its directed cases and
-400 seeded random evaluations, and the stock OpenROAD flow (sky130hd, slow
-and fast Liberty, 5 % derate) places and routes the sequencer. All three
-planted faults of isaprint were caught.
-signoff/puf_array.toml is in the same run (see below). The power-down
-figure comes from the transistor models at 85 C, as the row says; the kit's
-Liberty at ff_100C_1v95 puts the sequencer's cells alone near 1.2 uA (design
-review of the plan, finding R13), a figure of the plan that was not run here.
+That run ended SIGNOFF PASS for isaprint, 36 of 36 spec items met, among
+them the project's rows, and SIGNOFF PASS for puf_array. The stretch row
+hd_after_trim_stretch (at most 2 %, model) was printed as missed at ff_hot
+and ss_cold, seed 1, and gates nothing. The loop deck read 95.5 deg at tt,
+96.3 at ss_cold, 98.4 at ff_hot, 101.6 at sf_cold and 95.6 at fs_hot, with
+every cell held latched at DC (cell r00c00, which the deck prints, at VVDD
+at every corner; design failures list). The logic and flow rows run at one
+corner: the sequencer's testbench checks every output after every edge over
+its directed cases and 400 seeded random evaluations, and the stock OpenROAD
+flow (sky130hd, slow and fast Liberty, 5 % derate) places and routes the
+sequencer. All four planted faults of isaprint were caught (logic 48975
+failures; core power-down 1187.51 nA; IRAMP open, ramp time 0.033 us; a long
+gate in the drawn cell, model agreement 67.6 and 69.1 %), and the layout
+fault of puf_array. signoff/puf_array.toml is in the same run (see below).
+The power-down figure comes from the transistor models at 85 C, as the row
+says; the kit's Liberty at ff_100C_1v95 puts the sequencer's cells alone
+near 1.2 uA (design review of the plan, finding R13), a figure of the plan
+that was not run here.
 
 The drawn array (doc/puf_array_layout.png, made by layout/puf_array_png.py)
 is 138.9 um by 67.1 um with its ring of dummy cells, 9,326 um2 as signoff
@@ -329,7 +330,8 @@ The review's figures at tt were 99.2 % (one cell on the array's own VVDD),
 The cell model's rows come from `signoff sim signoff/isaprint.toml model
 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2` and `signoff sim
 signoff/isaprint.toml agreement --corner tt --samples 2` (seeds 1 and 2) on
-the tree that brought this text. The trim picks its code at tt and the die
+the tree that brought this text; CI's run on 9df6dc4 printed the same
+figures in every run. The trim picks its code at tt and the die
 keeps it at every corner.
 
 | corner | seed | code | HD after trim % | unstable bits | sigma mV | HD at tt % |
@@ -432,32 +434,35 @@ run where noted). Rows marked "before" were measured on an earlier design
 | logic      | 2.5 s                 | not measured         | `signoff sim signoff/isaprint.toml logic --corner tt`                      |
 | flow       | 1.5 to 1.9 min        | 0.67 GB (/usr/bin/time -v) | `signoff sim signoff/isaprint.toml flow --corner tt`; two cores         |
 
-CI's run named above took 52.9 minutes on 8 cores, with nothing else
-running, and `.ci/run` exited with status 0. CI's run on a clean clone of
-the next commit, e522bfc, which changed only documents, took 57.9 minutes
-(3,472 s) with the same verdicts; the per-run times in the table cover both.
-The model and agreement benches since add about 45 minutes of runs. To keep
-CI inside 60 minutes, the energy bench runs its two simulations side by
-side, and the IRAMP fault is aimed at ramp_time_fastest_typical, the
-fastest ramp time at tt alone: a fault's row runs its corners one after the
-other, and the fault stage took 10.4 minutes in the run on e522bfc for
-the five corners of ramp_time_fastest. signoff starts the runs in the order
-of the rows, so the ten evaluate runs (2.34 GB) have ended before the
-energy runs start, some 25 minutes in. The heaviest mix after that, the
-power-down run beside both energy runs and four runs of 1.72 GB, holds
-3.8 + 2 x 4.13 + 4 x 1.72 = 18.9 GB by the table's figures. The sign-off of isaprint's rows
-took 38.6 minutes of it, the planted faults 10.2 and signoff/puf_array.toml
-the rest after them. The memory in use on the machine, read every 10 s
-during it (`free -m`), peaked at 16.4 GB at minute 7 with seven ngspice
-runs at once, within the 20 GB budget: every run of `signoff run -j 7`
-holds one ngspice at a time. The benches that hold the RTL sequencer take
-its clock as a digital source (bench/sequencer_rtl.inc): as an analog pin,
-its two edges a cycle set the time step of the whole core, and the
-evaluate deck took 14.3 to 16.9 minutes. With that source it takes 6.6 to
-9.4 and the abort deck 1.0 to 1.3 instead of 4.4 to 4.7. The tree before,
-at commit 97c9020, took 87.6 minutes (5,257 s) in the CI of another
-machine, and was not run on this one; CI's run on a clean clone of c9131fa
-took 63.2 minutes here.
+CI's run named above (commit 9df6dc4) took 40.8 minutes on 8 cores, from
+00:04:36 to 00:45:24 by the machine's clock, with nothing else running, and
+`.ci/run` exited with status 0. The sign-off of isaprint's rows took 32.7
+minutes (1,964 s), its four planted faults 5.6 minutes (334 s) and
+signoff/puf_array.toml the rest after them. The memory in use on the
+machine, read every 10 s during it (`free -m`), peaked at 19.1 GB at minute
+22, when the energy bench's four runs, the power-down run and the model and
+agreement runs were under way, against the 18.9 GB that the table's figures
+give for that mix (3.8 + 2 x 4.13 + 4 x 1.72) and within the 20 GB budget:
+every run of `signoff run -j 7` holds one ngspice at a time, and the energy
+bench two. Before the model, CI's runs on 992ba76 and e522bfc took 52.9 and
+57.9 minutes with the energy bench's simulations one after the other and the
+IRAMP fault on the five corners of ramp_time_fastest (10.4 minutes of
+faults). The model and agreement benches add about 45 minutes of runs. To
+keep CI inside 60 minutes, the energy bench runs its two simulations side by
+side, and the IRAMP fault is aimed at ramp_time_fastest_typical, the fastest
+ramp time at tt alone, because a fault's row runs its corners one after the
+other. signoff starts the runs in the order of the rows, so the ten evaluate
+runs (2.34 GB) have ended before the energy runs start. In this run the
+model bench took 1.8 and 2.0 minutes at tt and 2.5 to 3.3 elsewhere, the
+agreement bench 3.8 and 3.9, the energy bench 10.6 and 12.1 (its two
+simulations 6.7 to 12.0), the evaluate bench 5.4 to 7.4 and the power-down
+bench 9.4 (run folders' file times and ngspice's own elapsed time). The
+benches that hold the RTL sequencer take its clock as a digital source
+(bench/sequencer_rtl.inc): as an analog pin, its two edges a cycle set the
+time step of the whole core, and the evaluate deck took 14.3 to 16.9
+minutes. The tree at commit 97c9020 took 87.6 minutes (5,257 s) in the CI of
+another machine, and was not run on this one; CI's run on a clean clone of
+c9131fa took 63.2 minutes here.
 
 ## 3 Sign-off
 
