@@ -41,11 +41,13 @@ def reference_header(seed):
             f".option seed={seed}\n.temp 27\n.param vdd=1.8\n")
 
 
-def deck(header, netlist, code=CODE, max_step=MAX_STEP, cells=None, extra=()):
+def deck(header, netlist, code=CODE, max_step=None, cells=None, extra=()):
     """The power-up deck at the code. At CODE it measures every cell and the
-    preset, on a step of at most max_step; at another code, or without cells,
-    only the ramp. extra lines go in before the end."""
+    preset; at another code, or without cells, only the ramp. The step is at
+    most max_step, or MAX_STEP where the deck holds the cells, and left to
+    ngspice for the ramp alone. extra lines go in before the end."""
     cells = code == CODE if cells is None else cells
+    max_step = max_step or (MAX_STEP if cells else None)
     t_full = T_START + (5 * (code + 1) + 4) * CYCLE
     t_preset = T_START - 2e-9
     places = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
@@ -59,7 +61,7 @@ def deck(header, netlist, code=CODE, max_step=MAX_STEP, cells=None, extra=()):
                   ".save v(vg) v(target) " + " ".join(f"v(xarray.xr{r:02d}c{c:02d}_q)" for r, c in places)]
     else:
         lines.append(".save v(vvdd)")
-    limit = f" 0 {max_step:.4g}" if cells else ""
+    limit = f" 0 {max_step:.4g}" if max_step else ""
     lines += [".option klu", f".tran 5n {t_full + 150e-9:.4g}{limit}",
               *[line for line in header.split("\n") if line.lower().startswith(".param")],
               ".meas tran vdd_v param='vdd'",

@@ -116,10 +116,9 @@ def vvdd_waveform(folder, header, netlist, code, after=()):
     name = f"vvdd_k{code}"
     extra = [".control", f"stop when v(vvdd) > {STOP_SHARE * supply(header):.4g}", "run",
              f"wrdata {name}.txt v(vvdd)", *after, QUIT, ".endc"]
-    text = stability.deck(header, netlist, code, cells=False, extra=extra)
+    text = stability.deck(header, netlist, code, (code + 1) * RAMP_STEP_PER_CODE, cells=False, extra=extra)
     # the ramp's own measures would fail on the shortened run
     text = "\n".join(line for line in text.split("\n") if not line.lower().startswith(".meas"))
-    text = re.sub(r"(?m)^(\.tran \S+ \S+)$", rf"\1 0 {(code + 1) * RAMP_STEP_PER_CODE:.4g}", text)
     log = run(folder, name, text)
     return (*read_waveform(Path(folder) / f"{name}.txt"), log)
 

@@ -15,7 +15,7 @@ import re
 import sys
 from pathlib import Path
 
-from run_bench import ROOT, command_environment, deck as bench_deck
+from run_bench import ROOT, deck_inputs, deck as bench_deck
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
@@ -41,9 +41,7 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     folder = args.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    environment = command_environment(args.corner, args.seed, folder)
-    header = Path(environment["SIGNOFF_HEADER"]).read_text()
-    netlist = environment["SIGNOFF_NETLIST"]
+    header, netlist = deck_inputs(args.corner, args.seed, folder)
     try:
         cells, _ = array_map(netlist)
         kind_of = kinds(netlist)

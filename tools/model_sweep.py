@@ -18,7 +18,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from run_bench import CORNERS, ROOT, command_environment
+from run_bench import CORNERS, ROOT, deck_inputs
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
@@ -33,9 +33,7 @@ PLOTTED_CODES = (3, 7)
 def corner_rows(corner, seed, folder):
     place = (folder / corner).resolve()
     place.mkdir(parents=True, exist_ok=True)
-    environment = command_environment(corner, seed, place)
-    header = Path(environment["SIGNOFF_HEADER"]).read_text()
-    netlist = environment["SIGNOFF_NETLIST"]
+    header, netlist = deck_inputs(corner, seed, place)
     rows = die.table(*die.simulate(place, header, netlist))
     if corner == "tt":
         for code in PLOTTED_CODES:

@@ -20,7 +20,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from run_bench import CORNERS, ROOT, command_environment
+from run_bench import CORNERS, ROOT, deck_inputs
 
 sys.path.insert(0, str(ROOT / "bench"))
 from array_log import COLUMNS, ROWS, LogError, agreeing, ones_pct  # noqa: E402
@@ -31,9 +31,8 @@ def power_up(corner, seed, folder):
     """The logic state of every cell after one power-up at the corner and seed."""
     place = folder / corner / f"seed{seed}"
     place.mkdir(parents=True, exist_ok=True)
-    environment = command_environment(corner, seed, place)
-    header = Path(environment["SIGNOFF_HEADER"]).read_text()
-    log = stability.simulate(place, "power_up", stability.deck(header, environment["SIGNOFF_NETLIST"]))
+    header, netlist = deck_inputs(corner, seed, place)
+    log = stability.simulate(place, "power_up", stability.deck(header, netlist))
     return stability.states(log)
 
 

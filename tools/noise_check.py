@@ -41,7 +41,7 @@ from pathlib import Path
 import numpy as np
 from scipy.special import ndtr
 
-from run_bench import ROOT, command_environment
+from run_bench import ROOT, deck_inputs
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
@@ -187,9 +187,7 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     folder = args.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    environment = command_environment("tt", args.seed, folder)
-    header = Path(environment["SIGNOFF_HEADER"]).read_text()
-    netlist = environment["SIGNOFF_NETLIST"]
+    header, netlist = deck_inputs("tt", args.seed, folder)
     try:
         loads = node_loads(netlist)
         cases = []

@@ -99,6 +99,13 @@ def command_environment(corner, seed, folder):
                 SIGNOFF_VDD=str(vdd))
 
 
+def deck_inputs(corner, seed, folder):
+    """(header text, netlist path) that a command bench reads at the corner,
+    written into the folder as command_environment writes them."""
+    environment = command_environment(corner, seed, folder)
+    return Path(environment["SIGNOFF_HEADER"]).read_text(), environment["SIGNOFF_NETLIST"]
+
+
 def run_deck(bench, corner, seed, folder, post=None):
     """Run a deck in the folder; its log and the post script's output."""
     folder.mkdir(parents=True, exist_ok=True)

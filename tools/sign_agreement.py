@@ -16,7 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from run_bench import CORNERS, ROOT, command_environment
+from run_bench import CORNERS, ROOT, deck_inputs
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
@@ -31,9 +31,7 @@ from model.sensitivities import sensitivities  # noqa: E402
 def corner_figures(corner, seed, folder):
     place = (folder / corner).resolve()
     place.mkdir(parents=True, exist_ok=True)
-    environment = command_environment(corner, seed, place)
-    header = Path(environment["SIGNOFF_HEADER"]).read_text()
-    netlist = environment["SIGNOFF_NETLIST"]
+    header, netlist = deck_inputs(corner, seed, place)
     states = stability.states(stability.simulate(place, "power_up", stability.deck(header, netlist)))
     shifts = cell_shifts(place, header, netlist)
     found = sensitivities(place, header, netlist, stability.CODE)

@@ -18,7 +18,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from run_bench import CORNERS, ROOT, command_environment, run_deck
+from run_bench import CORNERS, ROOT, deck_inputs, run_deck
 
 sys.path.insert(0, str(ROOT / "bench"))
 from array_log import COLUMNS, ROWS, LogError, logic, ones_pct, read_cells, read_value  # noqa: E402
@@ -99,11 +99,10 @@ def power_up(corner, seed, step, folder):
     """Every cell's logic state and the run's wall time, at the corner on the step."""
     place = folder / corner / f"step_{step * 1e12:.0f}ps"
     place.mkdir(parents=True, exist_ok=True)
-    environment = command_environment(corner, seed, place)
-    header = Path(environment["SIGNOFF_HEADER"]).read_text()
+    header, netlist = deck_inputs(corner, seed, place)
     begun = time.monotonic()
     log = stability.simulate(place, "power_up",
-                             stability.deck(header, environment["SIGNOFF_NETLIST"], max_step=step))
+                             stability.deck(header, netlist, max_step=step))
     return stability.states(log), time.monotonic() - begun
 
 
