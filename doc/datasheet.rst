@@ -176,7 +176,7 @@ Figure 2. Mean flip probability and unstable bits against code, seed 1, at
 the five corners (``make model-sweep``, model, drawn by
 tools/datasheet_plots.py). The trim at tt picks k = 1 for this die.
 
-In this model the code moves HD by 0.08 points at tt and by 0.28 to 0.65
+In this model the code moves HD by 0.08 points at tt and by 0.31 to 0.64
 points at the other corners. The cell's white noise through its window
 stays near 1.0 mV at every code, because the device's density goes as 1 / I
 and the regeneration time as C / g_m, and flicker noise adds under 1 % to
@@ -365,28 +365,29 @@ The model rows are given below.
      - Source
    * - hd_after_trim
      - at most 5 %
-     - 2.263 % (ff_hot, seed 1)
+     - 2.246 % (ff_hot, seed 1)
      - model
    * - hd_after_trim_stretch
      - at most 2 % (stretch)
-     - 2.263 % (ff_hot, seed 1), missed at ff_hot and ss_cold, seed 1
+     - 2.246 % (ff_hot, seed 1), missed at ff_hot and ss_cold, seed 1
      - model
    * - model_agreement
      - at least 95 %
      - 98.83 % (tt, seed 1)
      - model against transistors, extracted array
 
-HD after trim over both seeds runs from 1.60 to 2.26 %. Seed 1 is trimmed
+HD after trim over both seeds runs from 1.58 to 2.25 %. Seed 1 is trimmed
 to k = 1 and seed 2 to k = 15, each with 15 to 25 unstable bits at its
 corners. The noise of the cell through its window is 0.94 to 1.19 mV and
 the offsets' spread 34.2 to 34.7 mV rms. The HD rows come from ``signoff
 sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
 --samples 2`` and the agreement from ``signoff sim signoff/isaprint.toml
 agreement --corner tt --samples 2``, on the tree that brought this
-datasheet, and CI's run on a clean clone of commit 9df6dc4 printed the same
-figures in every run. The model's flip probability agrees with seeded transient-noise
+datasheet. CI's run on a clean clone of commit 9df6dc4 read 1.60 to
+2.26 % with the same codes, its conduction time starting at 8.5 % of VDD in
+place of 10 % (design failures list). The model's flip probability agrees with seeded transient-noise
 power-ups of one cell, 300 a case at 1 and 2 sigma past its flip point, at
-k = 0 and k = 15 (``make noise-check``, tt, seed 1: 0.137, 0.030, 0.157 and
+k = 0 and k = 15 (``make noise-check``, tt, seed 1: 0.140, 0.030, 0.157 and
 0.010 against 0.159 and 0.023).
 
 .. image:: datasheet_hd.png

@@ -379,13 +379,13 @@ signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
        high-pass at the time T it has conducted when it parts, both taken
        from one cell on the transistor ramp. White noise then goes as
        1 / tau and flicker noise as ln(T / tau).
-     - tau is 7.3 ns at k = 0 and 87 ns at k = 15 (tt), T 0.11 and 1.11 us,
+     - tau is 7.3 ns at k = 0 and 87 ns at k = 15 (tt), T 0.106 and 1.06 us,
        so T / tau hardly moves and flicker noise adds under 1 % to sigma.
        White noise through the window stays near 1.0 mV at every code,
        because the device's density goes as 1 / I and tau as C / g_m. The
        trim picks k = 1 for seed 1 and k = 15 for seed 2, by one or two
        unstable bits. Over the codes HD moves by 0.08 points at tt (1.65 to
-       1.73 %) and by 0.28 to 0.65 points at the other corners, so the
+       1.72 %) and by 0.31 to 0.64 points at the other corners, so the
        code has an optimum, but a shallow one.
    * - S1
      - The trim must be once per die at tt, kept at every corner.
@@ -407,7 +407,7 @@ signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
        straight-line Gaussian noise sized from .noise, as a current g_m v_n
        in each device's channel, 1 and 2 sigma past its flip point, at
        k = 0 and k = 15.
-     - The cell lands the other way in 0.137 and 0.030 (k = 0) and 0.157
+     - The cell lands the other way in 0.140 and 0.030 (k = 0) and 0.157
        and 0.010 (k = 15) of the runs where the model gives 0.159 and
        0.023, each within its 95 % interval, and the share does not move
        with the noise's sample time. The same runs with the noise in

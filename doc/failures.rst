@@ -354,9 +354,22 @@ except where an entry names them. The later entries name theirs.
      - The noise drives a current g_m v_n in each device's channel, g_m
        being the device's present current times its g_m / I_D where the
        cell parts, and the gate source keeps only the offset. ``make
-       noise-check`` then agrees in all four cases (0.137, 0.030, 0.157 and
+       noise-check`` then agrees in all four cases (0.140, 0.030, 0.157 and
        0.010 against 0.159 and 0.023), and the share no longer moves with
        the sample time (README, noise check).
+   * - The cell model's conduction time T started where VVDD crossed 10 %
+       of the highest point of the ramp waveform, and the model's ramp
+       deck stops at 85 % of VDD, so T started at 8.5 % of VDD: 0.11 and
+       1.11 us at tt, k = 0 and 15, against 0.106 and 1.06 us from 10 % of
+       VDD (``make model-sweep``, seed 1). The agreement bench, whose
+       waveform runs to VDD, took it from 10 % of VDD.
+     - The reference level was read from the waveform, which the stop
+       added to the ramp deck had shortened.
+     - The level is 10 % of the corner's VDD from the header. HD after
+       trim moved by at most 0.033 points (ff_hot, seed 2, 1.872 to
+       1.839 %), every code stayed, and the worst run reads 2.246 % against
+       2.263 % (``signoff sim signoff/isaprint.toml model --corner
+       tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2``).
    * - The model's k = 0 ramp on the ramp deck's 5 ns print step put the
        parting VVDD 14 mV off the same deck on 2.5 ns (tt), and HD at k = 0
        0.12 points off.

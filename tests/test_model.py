@@ -174,3 +174,10 @@ def test_channel_noise_sits_between_drain_and_source():
     assert any(line.startswith("Xc0_PL c0_d_pl ") for line in out)
     # the access devices keep their drains
     assert any(line.startswith("Xc0_AL c0_bl ") for line in out)
+
+
+def test_supply_comes_from_the_header():
+    # the conduction time starts at 10 % of this VDD, not of a shortened waveform's top
+    assert sensitivities.supply(".lib x tt\n.param vdd=1.62\n") == 1.62
+    with pytest.raises(MapError):
+        sensitivities.supply(".lib x tt\n")

@@ -85,7 +85,7 @@ run. Figures of earlier designs are removed from this README.
 |---|---|---|
 | ones_fraction | met | 51.1719 % (at least 35, at most 65) at tt sample 2; 10 values from 48.828 to 51.172 |
 | keep_typical | met | 94.9219 % (at least 85) at fs_hot sample 1; 10 values from 94.922 to 100 |
-| hd_after_trim | met | 2.2627 % (at most 5) at ff_hot sample 1; 10 values from 1.597 to 2.2627 |
+| hd_after_trim | met (later run) | 2.24631 % (at most 5) at ff_hot sample 1; 10 values from 1.5777 to 2.2463; `signoff sim` run named in the cell model's section below, after the conduction time's fix |
 | readout_time | met | 7.07529 us (at most 8) at ff_hot sample 1; 10 values from 7.0751 to 7.0753 |
 | powerdown_current | met | 39.6291 nA (at most 500) at ff_hot |
 | energy | met | 0.320921 nJ (at most 5) at tt sample 1; 2 values from 0.31386 to 0.32092 |
@@ -123,7 +123,8 @@ run. Figures of earlier designs are removed from this README.
 That run ended SIGNOFF PASS for isaprint, 36 of 36 spec items met, among
 them the project's rows, and SIGNOFF PASS for puf_array. The stretch row
 hd_after_trim_stretch (at most 2 %, model) was printed as missed at ff_hot
-and ss_cold, seed 1, and gates nothing. The loop deck read 95.5 deg at tt,
+and ss_cold, seed 1, and gates nothing. The hd_after_trim line above comes
+from the model bench's later run named in the cell model's section. The loop deck read 95.5 deg at tt,
 96.3 at ss_cold, 98.4 at ff_hot, 101.6 at sf_cold and 95.6 at fs_hot, with
 every cell held latched at DC (cell r00c00, which the deck prints, at VVDD
 at every corner; design failures list). The logic and flow rows run at one
@@ -330,22 +331,25 @@ The review's figures at tt were 99.2 % (one cell on the array's own VVDD),
 The cell model's rows come from `signoff sim signoff/isaprint.toml model
 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2` and `signoff sim
 signoff/isaprint.toml agreement --corner tt --samples 2` (seeds 1 and 2) on
-the tree that brought this text; CI's run on 9df6dc4 printed the same
-figures in every run. The trim picks its code at tt and the die
+the tree that brought this text. CI's run on 9df6dc4 printed 1.597 to
+2.2627 % with the same codes: there the conduction time T started where
+VVDD crossed 10 % of the highest point of a ramp waveform that stops at 85 %
+of VDD, 8.5 % of VDD, and from 10 % of VDD HD moves by at most 0.033 points
+(design failures list). The trim picks its code at tt and the die
 keeps it at every corner.
 
 | corner | seed | code | HD after trim % | unstable bits | sigma mV | HD at tt % |
 |---|---|---|---|---|---|---|
-| tt | 1 | 1 | 1.660 | 19 | 1.031 | 1.660 |
-| tt | 2 | 15 | 1.791 | 20 | 1.039 | 1.791 |
-| ss_cold | 1 | 1 | 2.116 | 25 | 1.189 | 1.660 |
-| ss_cold | 2 | 15 | 1.749 | 17 | 1.099 | 1.791 |
-| ff_hot | 1 | 1 | 2.263 | 21 | 1.065 | 1.660 |
-| ff_hot | 2 | 15 | 1.872 | 15 | 0.988 | 1.791 |
-| sf_cold | 1 | 1 | 1.685 | 21 | 0.945 | 1.660 |
-| sf_cold | 2 | 15 | 1.785 | 19 | 0.961 | 1.791 |
-| fs_hot | 1 | 1 | 1.597 | 19 | 1.018 | 1.660 |
-| fs_hot | 2 | 15 | 1.650 | 18 | 1.149 | 1.791 |
+| tt | 1 | 1 | 1.655 | 19 | 1.028 | 1.655 |
+| tt | 2 | 15 | 1.783 | 20 | 1.035 | 1.783 |
+| ss_cold | 1 | 1 | 2.111 | 25 | 1.186 | 1.655 |
+| ss_cold | 2 | 15 | 1.746 | 17 | 1.097 | 1.783 |
+| ff_hot | 1 | 1 | 2.246 | 21 | 1.056 | 1.655 |
+| ff_hot | 2 | 15 | 1.839 | 15 | 0.960 | 1.783 |
+| sf_cold | 1 | 1 | 1.684 | 21 | 0.944 | 1.655 |
+| sf_cold | 2 | 15 | 1.783 | 19 | 0.961 | 1.783 |
+| fs_hot | 1 | 1 | 1.578 | 19 | 1.006 | 1.655 |
+| fs_hot | 2 | 15 | 1.625 | 17 | 1.133 | 1.783 |
 
 The agreement bench powers the array up at k = 15 on the stability deck's 1 ns
 step and predicts each cell from the sign of its offset.
@@ -358,7 +362,7 @@ step and predicts each cell from the sign of its offset.
 The model at every code (`make model-sweep`, seed 1) is in the datasheet's
 figure 2 and below, at the code that the trim at tt picks (k = 1). The code
 moves HD by about 0.1 point at tt: tau is 7.3 ns at k = 0 and 87 ns at
-k = 15 and T 0.11 and 1.11 us, so T / tau hardly moves, flicker noise adds
+k = 15 and T 0.106 and 1.06 us, so T / tau hardly moves, flicker noise adds
 under 1 % to sigma, and white noise through the window stays near 1.0 mV.
 The same sweep with the one-cell step and the ramp deck's largest step
 halved (`python3 tools/model_sweep.py --corners tt --half-step`) moved HD
@@ -366,14 +370,14 @@ by at most 0.009 points at every code and kept the code.
 
 | corner | code | sigma mV | HD % | unstable bits | mean flip probability % |
 |---|---|---|---|---|---|
-| tt | 1 | 1.031 | 1.659 | 19 | 1.173 |
-| ss_cold | 1 | 1.170 | 2.107 | 25 | 1.439 |
-| ff_hot | 1 | 1.059 | 2.255 | 21 | 1.602 |
-| sf_cold | 1 | 0.917 | 1.599 | 19 | 1.095 |
-| fs_hot | 1 | 1.078 | 2.001 | 22 | 1.394 |
+| tt | 1 | 1.028 | 1.654 | 19 | 1.170 |
+| ss_cold | 1 | 1.168 | 2.102 | 24 | 1.436 |
+| ff_hot | 1 | 1.048 | 2.235 | 21 | 1.587 |
+| sf_cold | 1 | 0.916 | 1.597 | 19 | 1.094 |
+| fs_hot | 1 | 1.067 | 1.979 | 21 | 1.378 |
 
 `make noise-check` (run as `python3 tools/noise_check.py --jobs 5`, its four
-jobs made five; tt, seed 1, 300 power-ups a case, 4.6 min) agrees with the
+jobs made five; tt, seed 1, 300 power-ups a case, about 5 min) agrees with the
 model in all four cases. One cell on
 the model's VVDD is offset 1 and 2 sigma past its flip point, and each of
 PL, NL, PR and NR carries seeded white noise sized from its gate-referred
@@ -382,17 +386,17 @@ parts: 13.6 and 14.7 /V for PL, 25.1 and 25.7 /V for NL at k = 0 and 15).
 
 | code | offset | model sigma mV (white / with flicker) | model p (white / with flicker) | transient noise: landed low of runs | share, 95 % interval | agree |
 |---|---|---|---|---|---|---|
-| 0 | 1 sigma, 1.036 mV | 1.036 / 1.038 | 0.159 / 0.159 | 41 of 300 | 0.137, 0.102 to 0.180 | yes |
-| 0 | 2 sigma, 2.072 mV | 1.036 / 1.038 | 0.023 / 0.023 | 9 of 300 | 0.030, 0.016 to 0.056 | yes |
-| 15 | 1 sigma, 1.017 mV | 1.017 / 1.019 | 0.159 / 0.159 | 47 of 300 | 0.157, 0.120 to 0.202 | yes |
-| 15 | 2 sigma, 2.034 mV | 1.017 / 1.019 | 0.023 / 0.023 | 3 of 300 | 0.010, 0.003 to 0.029 | yes |
+| 0 | 1 sigma, 1.034 mV | 1.034 / 1.035 | 0.159 / 0.159 | 42 of 300 | 0.140, 0.105 to 0.184 | yes |
+| 0 | 2 sigma, 2.067 mV | 1.034 / 1.035 | 0.023 / 0.023 | 9 of 300 | 0.030, 0.016 to 0.056 | yes |
+| 15 | 1 sigma, 1.013 mV | 1.013 / 1.015 | 0.159 / 0.159 | 47 of 300 | 0.157, 0.120 to 0.202 | yes |
+| 15 | 2 sigma, 2.026 mV | 1.013 / 1.015 | 0.023 / 0.023 | 3 of 300 | 0.010, 0.003 to 0.029 | yes |
 
 The share does not move with the noise's sample time: at 2 sigma, k = 0,
 it reads 0 of 100, 9 of 300 and 1 of 100 for samples every 2.9, 0.73 and
 0.18 ns (`python3 tools/noise_check.py --codes 0 --sigmas 2 --repeats 100
 --sample-share 0.4`, and 0.025). The same runs with the noise in series
 with the gates (`python3 tools/noise_check.py --gate`) miss in all four
-cases, 103, 71, 140 and 96 of 300 in the order of the table, and their
+cases, 103, 71, 140 and 98 of 300 in the order of the table, and their
 share at 2 sigma, k = 0, grows from 0.16 to 0.24 and 0.42 (50, 300 and 50
 runs) as the sample time shrinks from 2.9 to 0.73 and 0.18 ns. A gate
 source drives its changes through the gate capacitance into the cell's
