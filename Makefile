@@ -6,13 +6,17 @@ PDK_ROOT  ?= /opt/pdk
 PYTHON    ?= python3
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# The sequencer instantiates the kit's clock-gate cell, whose functional
+# model Icarus reads from the kit.
+KIT_VLOG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODEL := -DFUNCTIONAL -DUNIT_DELAY= $(KIT_VLOG)/primitives.v $(KIT_VLOG)/sky130_fd_sc_hd.v
 STAMP     := build/.python-packages
 
-.PHONY: all deps layout extract fingerprint crossings montecarlo sensitivities step-check sign-agreement \
+.PHONY: all deps layout extract fingerprint gate-logic crossings montecarlo sensitivities step-check sign-agreement \
         draw-check model-sweep noise-check datasheet-plots test tables clean
 
 all: build/isaprint_seq.vvp build/isaprint_seq_gates.spice spice/puf_array.spice bench/array_probes.inc \
-     bench/split_probes.inc bench/latched_cells.inc bench/header_split.inc
+     bench/split_probes.inc bench/latched_cells.inc bench/header_split.inc bench/vote_probes.inc
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -29,7 +33,7 @@ $(STAMP): requirements.txt
 # ----------------------------------------------------------------------------
 build/isaprint_seq.vvp: rtl/isaprint_seq.sv bench/isaprint_seq_cosim.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ bench/isaprint_seq_cosim.sv rtl/isaprint_seq.sv
+	iverilog -g2012 -s isaprint_seq_cosim -o $@ bench/isaprint_seq_cosim.sv rtl/isaprint_seq.sv $(KIT_MODEL)
 
 build/hd_tt.lib: $(KIT_LIB)
 	@mkdir -p build
@@ -40,6 +44,16 @@ build/isaprint_seq_gates.v: flow/synth.ys rtl/isaprint_seq.sv build/hd_tt.lib
 
 build/isaprint_seq_gates.spice: build/isaprint_seq_gates.v tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< $(KIT_CELLS) $@
+
+build/isaprint_seq_mapped.v: build/isaprint_seq_gates.v
+
+# The sequencer's testbench and reset test on the mapped netlist
+gate-logic: build/isaprint_seq_mapped.v
+	rm -rf build/gate_logic
+	mkdir -p build/gate_logic/rtl build/gate_logic/bench
+	cp $< build/gate_logic/rtl/isaprint_seq.sv
+	cp bench/isaprint_seq_tb.sv bench/isaprint_seq_reset_tb.sv bench/isaprint_seq_dut.svh build/gate_logic/bench/
+	$(PYTHON) bench/logic.py --root build/gate_logic build/gate_logic/run
 
 # ----------------------------------------------------------------------------
 # Generated netlists
@@ -52,6 +66,9 @@ bench/array_probes.inc bench/split_probes.inc bench/latched_cells.inc: tools/mak
 
 bench/header_split.inc: tools/make_header_split.py spice/header.spice
 	$(PYTHON) tools/make_header_split.py $@
+
+bench/vote_probes.inc: tools/make_vote_probes.py
+	$(PYTHON) tools/make_vote_probes.py $@
 
 # ----------------------------------------------------------------------------
 # Array layout
@@ -87,8 +104,11 @@ CORNER ?= tt
 sensitivities: all deps extract
 	$(PYTHON) -m model.sensitivities --corner $(CORNER) --codes 0,15
 
+# k = 15 on the stability deck's 1 ns step, and k = 0 on 0.25 ns, the step
+# where its power-up settles
 step-check: all deps extract
 	$(PYTHON) tools/step_check.py --jobs 5
+	$(PYTHON) tools/step_check.py --jobs 5 --code 0 --step 0.25e-9
 
 sign-agreement: all deps extract
 	$(PYTHON) tools/sign_agreement.py --jobs 5

@@ -20,7 +20,7 @@ abort: EN falls in the middle of the slowest ramp
 * ----------------------------------------------------------------------------
 * START about 7 cycles after EN rises at 1.3 us, FULLON 84 cycles later.
 .param en_rise=1.3u en_fall=3.75u
-.param code=15 recode=15 t_recode=3u
+.param code=15 recode=15 t_recode=3u votes=0
 .include $ROOT/bench/stimulus.inc
 
 Rd0  d0  0 10k

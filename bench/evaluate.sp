@@ -34,7 +34,15 @@ Xcore vdd 0 iref t0 t1 t2 t3 pd clamp preset start fullon
 * and 1 ns, in no order with the step, so a shorter step does not settle
 * them (README, step check).
 .option klu
-.tran 10n 9.8u
+.tran 10n 9.1u
+
+* d_cosim cannot undo a time step that ngspice rejects after Icarus has run
+* to its end. At the OFF entry after the last row the header's gates and
+* clamps move within a few clock edges, and a rejected step there voided the
+* run (time reversal at 7.575 us, tt, seed 1), so a zero-amplitude pulse
+* puts a breakpoint every 0.5 ns through the 250 ns from the OFF-entry edge
+* that the host timing gives.
+Vwindow off_entry_window 0 pulse(0 0 {t_off_entry-5n} 0.25n 0.25n 0.25n 1n 250)
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -51,18 +59,19 @@ Xcore vdd 0 iref t0 t1 t2 t3 pd clamp preset start fullon
 .meas tran vvdd_fullon find v(xcore.vvdd) when v(fullon)=0.8 rise=1
 .meas tran vvdd_fullon_pct param='vvdd_fullon/vdd*100'
 
-* VVDD through ARM, RAMP, the read and the return to OFF
-.meas tran vvdd_min min v(xcore.vvdd) from=1.3u to=9.8u
-.meas tran vvdd_max max v(xcore.vvdd) from=1.3u to=9.8u
+* VVDD through ARM, RAMP, the read and the return to OFF at DONE
+.meas tran vvdd_min min v(xcore.vvdd) from=0.3u to=9.1u
+.meas tran vvdd_max max v(xcore.vvdd) from=0.3u to=9.1u
 .meas tran vvdd_low_margin_mv  param='(vvdd_min+0.1)*1000'
 
-* OFF entry: the purge raises the word lines once the strong clamp holds VVDD
-.meas tran t_off   when v(en_pin)='vdd/2' fall=1
-.meas tran t_purge when v(xcore.wl0)='vdd/2' rise=1 td=8.7u
+* OFF entry at DONE: the purge raises the word lines once the strong clamp
+* holds VVDD. PD rises one cycle after the last row is taken, at 7.575 us.
+.meas tran t_off   when v(pd)='vdd/2' rise=1 td=7u
+.meas tran t_purge when v(xcore.wl0)='vdd/2' rise=1 td=7u
 .meas tran purge_delay_ns param='(t_purge-t_off)*1e9'
 
-* VVDD held at VSS through ARM, before START (ARM ends 7 cycles after EN)
-.meas tran vvdd_arm max v(xcore.vvdd) from=1.3u to=1.6u
+* VVDD held at VSS through ARM, before START (ARM from 0.625 to 0.825 us)
+.meas tran vvdd_arm max v(xcore.vvdd) from=0.6u to=0.82u
 .meas tran vvdd_arm_margin_mv param='100-vvdd_arm*1000'
 .meas tran vvdd_high_margin_mv param='(vdd+0.1-vvdd_max)*1000'
 

@@ -9,9 +9,13 @@ Xhtr0  trim0_src 0 0 vdd_host vdd_host trim0_pin sky130_fd_sc_hd__buf_2
 Xhtr1  trim1_src 0 0 vdd_host vdd_host trim1_pin sky130_fd_sc_hd__buf_2
 Xhtr2  trim2_src 0 0 vdd_host vdd_host trim2_pin sky130_fd_sc_hd__buf_2
 Xhtr3  trim3_src 0 0 vdd_host vdd_host trim3_pin sky130_fd_sc_hd__buf_2
+Xhvo0  vote0_src 0 0 vdd_host vdd_host vote0_pin sky130_fd_sc_hd__buf_2
+Xhvo1  vote1_src 0 0 vdd_host vdd_host vote1_pin sky130_fd_sc_hd__buf_2
 Cpinr  rst_pin   0 5f
 Cpine  en_pin    0 5f
 Cpint0 trim0_pin 0 5f
 Cpint1 trim1_pin 0 5f
 Cpint2 trim2_pin 0 5f
 Cpint3 trim3_pin 0 5f
+Cpinv0 vote0_pin 0 5f
+Cpinv1 vote1_pin 0 5f

@@ -8,20 +8,23 @@
 `timescale 1ns / 1ps
 
 module isaprint_seq_cosim (
-    input  logic [22:0] in_bits,
+    input  logic [24:0] in_bits,
     output logic [17:0] controls,
-    output logic [21:0] pins
+    output logic [21:0] pins,
+    output logic [15:0] mask
 );
 
   logic        clk, rst_n, en;
   logic [3:0]  trim, t, addr, row;
-  logic [15:0] d, dout;
+  logic [1:0]  votes;
+  logic [15:0] d, dout, dmask;
   logic        pd, clamp, preset, start, fullon, purge, blhold, preb, wlen, sae;
   logic        valid, done;
 
-  assign {clk, rst_n, en, trim, d} = in_bits;
+  assign {clk, rst_n, en, trim, votes, d} = in_bits;
   assign controls = {pd, clamp, preset, start, fullon, purge, blhold, preb, wlen, sae, t, addr};
   assign pins     = {done, valid, row, dout};
+  assign mask     = dmask;
 
   isaprint_seq sequencer (.*);
 

@@ -14,14 +14,14 @@ module isaprint_seq_reset_tb;
   // Unknown bits
   // --------------------------------------------------------------------------
   // A bit counts once if it is X or Z at any sample after RST_N falls.
-  localparam int WIDTH = 40;
+  localparam int WIDTH = 56;
 
   logic [WIDTH-1:0] outputs;
   logic [WIDTH-1:0] unknown = '0;
   int               samples = 0;
 
   assign outputs = {t, pd, clamp, preset, start, fullon, purge, blhold, preb, wlen, sae,
-                    addr, dout, row, valid, done};
+                    addr, dout, dmask, row, valid, done};
 
   task automatic sample;
     samples++;
@@ -38,6 +38,7 @@ module isaprint_seq_reset_tb;
     rst_n = 1'b1;
     en    = 1'b1;
     trim  = 4'b1010;
+    votes = 2'b10;
     d     = 'x;
     repeat (3) @(posedge clk);
     #20 rst_n = 1'b0;

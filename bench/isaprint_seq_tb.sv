@@ -12,20 +12,24 @@ module isaprint_seq_tb;
   localparam int  SEED          = 7;
   localparam int  EVALUATIONS   = 400;
   localparam int  REPORTED      = 10;
-  localparam int  CYCLE_LIMIT   = 200000;
+  localparam int  CYCLE_LIMIT   = 3000000;
   localparam real PERIOD        = 50.0;
 
   // Timeline of an evaluation
   localparam int  SYNC_EDGES    = 2;
-  localparam int  PURGE_EDGES   = 23;
+  localparam int  PURGE_EDGES   = 8;
   localparam int  ARM_EDGES     = 4;
   localparam int  FULLON_EDGES  = 2;
   localparam int  ROWS          = 16;
   localparam int  ROW_EDGES     = 3;
-  localparam int  READOUT_LIMIT = 160;
+  localparam int  READOUT_LIMIT = 150;
 
   function automatic int ramp_edges(input int code);
     return 5 * (code + 1) + 4;
+  endfunction
+
+  function automatic int vote_count(input int vote_code);
+    return 2 * vote_code + 1;
   endfunction
 
   // --------------------------------------------------------------------------
@@ -33,19 +37,13 @@ module isaprint_seq_tb;
   // --------------------------------------------------------------------------
   `include "isaprint_seq_dut.svh"
 
-  // --------------------------------------------------------------------------
-  // Core
-  // --------------------------------------------------------------------------
-  // The sense amplifiers give the selected row some time after SAE rises and
-  // hold it until the next precharge starts. Outside that window D is unknown,
-  // so a capture on the wrong edge shows as a mismatch.
+  // Rows as stored in the array, and reads of each row so far
   logic [15:0] pattern [ROWS];
   logic [3:0]  selected;
-
-  always @(posedge wlen) selected = addr;
-  always @(posedge sae)  d <= #5 pattern[selected];
-  always @(negedge preb) d <= #2 'x;
-  always @(posedge pd)   d <= #2 'x;
+  int          row_reads [ROWS];
+  bit          split_mode = 0;
+  int          split_votes = 3;
+  integer      core_seed = 11;
 
   // --------------------------------------------------------------------------
   // Random numbers
@@ -62,91 +60,155 @@ module isaprint_seq_tb;
   // --------------------------------------------------------------------------
   // Reference model
   // --------------------------------------------------------------------------
-  // The model follows the written sequence: EN is seen after two edges, OFF
-  // lasts at least PURGE_EDGES edges, and every output is a function of the
-  // edges counted since the evaluation left OFF.
-  bit          active;
-  int          step, sync_count, off_count;
-  int          code;
-  int          ramp_from, fullon_from, read_from, done_from;
+  // The model follows the written sequence. EN is seen after two edges, and
+  // a power-up starts only after PURGE_EDGES edges with the core powered
+  // down. Each power-up's outputs are a function of the edges counted since
+  // it left OFF. Unvoted, it reads every row; voted, it reads one row, and D
+  // as sampled on the read edge is counted, the row's result following its
+  // N-th read. On the edge that ends a power-up's read the controls keep
+  // their read levels, and they take their OFF levels one edge later.
+  bit          active, finished, loaded, m_voted, leaving;
+  int          step, sync_count, off_count, finished_edges;
+  int          code, votes_taken, row_index, vote_index;
+  int          ramp_from, fullon_from, read_from, read_end;
+  int          ones [16];
+  bit          seen [8][8];
   logic [3:0]  m_t, m_addr, m_row;
   logic        m_pd, m_clamp, m_preset, m_start, m_fullon, m_purge;
   logic        m_blhold, m_preb, m_wlen, m_sae, m_valid, m_done;
-  logic [15:0] m_dout;
+  logic [15:0] m_dout, m_dmask;
 
   task automatic model_outputs;
-    bit arm, ramp, full, read, finished;
+    bit arm, ramp, full, read;
     int slot;
     arm      = active && step <  ramp_from;
     ramp     = active && step >= ramp_from   && step < fullon_from;
     full     = active && step >= fullon_from && step < read_from;
-    read     = active && step >= read_from   && step < done_from;
-    finished = active && step >= done_from;
+    read     = active && step >= read_from   && step < read_end;
     slot     = step - read_from;
-    m_pd     = !active;
-    m_clamp  = !active || arm;
+    m_pd     = !active && !leaving;
+    m_clamp  = !active && !leaving || arm;
     m_preset = arm;
     m_start  = ramp;
-    m_fullon = full || read || finished;
-    m_purge  = !active;
-    m_blhold = !active || arm || ramp;
+    m_fullon = full || read || leaving;
+    m_purge  = !active && !leaving;
+    m_blhold = !active && !leaving || arm || ramp;
     m_preb   = !(read && slot % ROW_EDGES == 0);
     m_wlen   = read && slot % ROW_EDGES == 1;
     m_sae    = read && slot % ROW_EDGES == 2;
-    m_addr   = read ? slot / ROW_EDGES : 0;
-    m_done   = active && step > done_from;
+    m_addr   = m_voted ? row_index : (read ? slot / ROW_EDGES : 0);
+    m_done   = finished && finished_edges > 0;
   endtask
 
   task automatic model_clear;
-    active  = 0;
-    step    = 0;
+    active     = 0;
+    leaving    = 0;
+    finished   = 0;
+    loaded     = 0;
+    step       = 0;
+    row_index  = 0;
+    vote_index = 0;
+    for (int column = 0; column < 16; column++) ones[column] = 0;
     m_dout  = '0;
+    m_dmask = '0;
     m_row   = '0;
     m_valid = 1'b0;
     model_outputs();
   endtask
 
+  task automatic model_leave;
+    active = 1;
+    step   = 0;
+    if (!loaded) begin
+      loaded      = 1;
+      code        = trim;
+      votes_taken = votes;
+      m_t         = trim;
+      m_voted     = votes != 0;
+      clear_reads();
+    end
+    ramp_from   = ARM_EDGES;
+    fullon_from = ramp_from + ramp_edges(code);
+    read_from   = fullon_from + FULLON_EDGES;
+    read_end    = read_from + (m_voted ? 1 : ROWS) * ROW_EDGES;
+  endtask
+
+  // The read edge of the power-up, with D as the sequencer samples it
+  task automatic model_read(input int slot);
+    int total;
+    total = vote_count(votes_taken);
+    if (!m_voted) begin
+      m_dout  = pattern[slot / ROW_EDGES];
+      m_dmask = '0;
+      m_row   = slot / ROW_EDGES;
+      m_valid = 1'b1;
+      return;
+    end
+    for (int column = 0; column < 16; column++) ones[column] += (d[column] === 1'b1) ? 1 : 0;
+    if (vote_index < total - 1) begin
+      vote_index++;
+      return;
+    end
+    for (int column = 0; column < 16; column++) begin
+      m_dout[column]  = ones[column] >= (total + 1) / 2;
+      m_dmask[column] = ones[column] != 0 && ones[column] != total;
+      seen[total][ones[column]] = 1;
+      ones[column] = 0;
+    end
+    m_row      = row_index;
+    m_valid    = 1'b1;
+    vote_index = 0;
+    row_index  = (row_index + 1) % ROWS;
+  endtask
+
   task automatic model_edge;
-    int slot;
+    int  slot;
+    bit  last_row;
+    m_valid = 1'b0;
+    leaving = 0;
     if (!rst_n) begin
       sync_count = 0;
       off_count  = 0;
     end else if (!en) begin
       sync_count = 0;
       if (off_count < PURGE_EDGES) off_count++;
+    end else if (finished) begin
+      finished_edges++;
+      if (off_count < PURGE_EDGES) off_count++;
     end else if (!active) begin
       if (sync_count >= SYNC_EDGES && off_count >= PURGE_EDGES) begin
-        active      = 1;
-        step        = 0;
-        code        = trim;
-        m_t         = trim;
-        ramp_from   = ARM_EDGES;
-        fullon_from = ramp_from + ramp_edges(code);
-        read_from   = fullon_from + FULLON_EDGES;
-        done_from   = read_from + ROWS * ROW_EDGES;
+        model_leave();
       end else if (off_count < PURGE_EDGES) begin
         off_count++;
       end
       if (sync_count < SYNC_EDGES) sync_count++;
     end else begin
-      slot    = step - read_from;
-      m_valid = step >= read_from && step < done_from && slot % ROW_EDGES == 2;
-      if (m_valid) begin
-        m_dout = pattern[slot / ROW_EDGES];
-        m_row  = slot / ROW_EDGES;
-      end
+      slot     = step - read_from;
+      last_row = m_voted && row_index == ROWS - 1 && vote_index == vote_count(votes_taken) - 1;
+      if (step >= read_from && slot % ROW_EDGES == 2) model_read(slot);
       step++;
+      if (step == read_end) begin
+        active    = 0;
+        leaving   = 1;
+        off_count = 0;
+        if (!m_voted || last_row) begin
+          finished       = 1;
+          finished_edges = 0;
+        end
+      end
     end
     model_outputs();
   endtask
 
-  // RST_N clears the trim register and the purge. EN low while the array is
-  // still in OFF does not restart the purge, because the array never left
-  // power-down.
+  // RST_N clears the code, the vote count and the purge. EN low while the
+  // array is still powered down does not restart the purge, because the
+  // array never left power-down.
   task automatic model_reset;
-    sync_count = 0;
-    off_count  = 0;
-    m_t        = '0;
+    sync_count  = 0;
+    off_count   = 0;
+    m_t         = '0;
+    votes_taken = 0;
+    m_voted     = 0;
     model_clear();
   endtask
 
@@ -154,6 +216,38 @@ module isaprint_seq_tb;
     sync_count = 0;
     if (active) off_count = 0;
     model_clear();
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Core
+  // --------------------------------------------------------------------------
+  // The sense amplifiers give the selected row some time after SAE rises and
+  // hold it until the next precharge starts or the core powers down. Outside
+  // that window D is unknown, so a capture on the wrong edge shows as a
+  // mismatch. In a voted evaluation each read of a row differs from the
+  // last: in split mode column c reads 1 on the first c mod (N + 1) reads of
+  // its row, so every count from 0 to N occurs; otherwise random bits flip.
+  function automatic logic [15:0] sensed(input int row_index);
+    logic [15:0] value;
+    if (!m_voted) return pattern[row_index];
+    if (split_mode) begin
+      for (int column = 0; column < 16; column++)
+        value[column] = row_reads[row_index] < column % (split_votes + 1);
+      return value;
+    end
+    return pattern[row_index] ^ ($random(core_seed) & $random(core_seed));
+  endfunction
+
+  always @(posedge wlen) selected = addr;
+  always @(posedge sae) begin
+    d <= #5 sensed(selected);
+    row_reads[selected]++;
+  end
+  always @(negedge preb) d <= #2 'x;
+  always @(posedge pd)   d <= #2 'x;
+
+  task automatic clear_reads;
+    for (int index = 0; index < ROWS; index++) row_reads[index] = 0;
   endtask
 
   // --------------------------------------------------------------------------
@@ -189,6 +283,7 @@ module isaprint_seq_tb;
     compare("sae",    sae,    m_sae);
     compare("addr",   addr,   m_addr);
     compare("dout",   dout,   m_dout);
+    compare("dmask",  dmask,  m_dmask);
     compare("row",    row,    m_row);
     compare("valid",  valid,  m_valid);
     compare("done",   done,   m_done);
@@ -217,7 +312,39 @@ module isaprint_seq_tb;
     end
   end
 
-  always @(posedge done) complete++;
+  // --------------------------------------------------------------------------
+  // Results in order
+  // --------------------------------------------------------------------------
+  // An unvoted evaluation must give the rows 0 to 15 in order, each equal to
+  // the row as stored. A voted one must give the rows in order too.
+  int          next_row = 0;
+  bit          in_order = 1;
+  int          unvoted_complete = 0;
+  int          voted_complete [8];
+
+  always @(posedge en or negedge rst_n) begin
+    next_row = 0;
+    in_order = 1;
+  end
+
+  always @(posedge clk) begin
+    if (valid === 1'b1) begin
+      if (row !== next_row[3:0] || (!m_voted && dout !== pattern[next_row])) in_order = 0;
+      next_row++;
+    end
+  end
+
+  always @(posedge done) begin
+    complete++;
+    if (next_row != ROWS || !in_order) begin
+      failures++;
+      $display("evaluation at %0t gave %0d rows, in order and as stored: %0d", $time, next_row, in_order);
+    end else if (m_voted) begin
+      voted_complete[vote_count(votes_taken)]++;
+    end else begin
+      unvoted_complete++;
+    end
+  end
 
   // --------------------------------------------------------------------------
   // Stimulus
@@ -236,7 +363,7 @@ module isaprint_seq_tb;
     edges(PURGE_EDGES + 3);
   endtask
 
-  // EN high with the code for the given edges
+  // EN high with the code and the votes for the given edges
   task automatic evaluate(input int trim_code, input int edges_high);
     trim = trim_code;
     en   = 1'b1;
@@ -244,21 +371,31 @@ module isaprint_seq_tb;
     en   = 1'b0;
   endtask
 
-  function automatic int full_edges(input int trim_code);
-    return 1 + SYNC_EDGES + ARM_EDGES + ramp_edges(trim_code) + FULLON_EDGES + ROWS * ROW_EDGES + 1;
+  function automatic int powerup_edges(input int trim_code);
+    return ARM_EDGES + ramp_edges(trim_code) + FULLON_EDGES + ROW_EDGES;
   endfunction
 
-  // Edge, counted from EN rising, at which a stage starts
-  typedef enum {ARM, RAMP, FULLON, READ, DONE} stage_t;
+  function automatic int full_edges(input int trim_code, input int vote_code);
+    int powerups;
+    if (vote_code == 0)
+      return 1 + SYNC_EDGES + ARM_EDGES + ramp_edges(trim_code) + FULLON_EDGES + ROWS * ROW_EDGES + 1;
+    powerups = ROWS * vote_count(vote_code);
+    return 1 + SYNC_EDGES + powerups * powerup_edges(trim_code) + (powerups - 1) * (PURGE_EDGES + 1) + 1;
+  endfunction
 
-  function automatic int stage_edge(input stage_t stage, input int trim_code);
+  // Edge, counted from EN rising on a purged array, at which a stage of the
+  // given power-up of a voted evaluation starts; OFF is the purge after it
+  typedef enum {ARM, RAMP, FULLON, READ, OFF, DONE} stage_t;
+
+  function automatic int stage_edge(input stage_t stage, input int trim_code, input int powerup = 0);
     int leave;
-    leave = SYNC_EDGES + 1;
+    leave = SYNC_EDGES + 1 + powerup * (powerup_edges(trim_code) + PURGE_EDGES + 1);
     case (stage)
       ARM:     return leave;
       RAMP:    return leave + ARM_EDGES;
       FULLON:  return leave + ARM_EDGES + ramp_edges(trim_code);
       READ:    return leave + ARM_EDGES + ramp_edges(trim_code) + FULLON_EDGES;
+      OFF:     return leave + powerup_edges(trim_code);
       default: return leave + ARM_EDGES + ramp_edges(trim_code) + FULLON_EDGES + ROWS * ROW_EDGES;
     endcase
   endfunction
@@ -266,47 +403,64 @@ module isaprint_seq_tb;
   // --------------------------------------------------------------------------
   // Directed cases
   // --------------------------------------------------------------------------
-  task automatic readout_time;
+  // Edges from EN rising to DONE at k = 15, unvoted
+  task automatic readout_time(input string start);
     realtime rise;
     int      taken;
-    trim = 4'd15;
-    en   = 1'b1;
     rise = $realtime;
     while (done !== 1'b1 && $realtime - rise < 2 * READOUT_LIMIT * PERIOD) @(posedge clk) #1;
     taken = $rtoi(($realtime - 1 - rise) / PERIOD + 0.999);
-    $display("readout at k 15: %0d cycles from EN rising to DONE", taken);
+    $display("readout at k 15 %s: %0d cycles from EN rising to DONE", start, taken);
     if (taken > READOUT_LIMIT) begin
       failures++;
-      $display("readout at k 15 exceeds %0d cycles", READOUT_LIMIT);
+      $display("readout at k 15 %s exceeds %0d cycles", start, READOUT_LIMIT);
     end
+  endtask
+
+  task automatic readout_starts;
+    // with the reset's release, as at a wake-up
+    trim  = 4'd15;
+    votes = 2'd0;
+    en    = 1'b0;
+    rst_n = 1'b0;
+    offset = 10;
+    edges(3);
+    rst_n = 1'b1;
+    en    = 1'b1;
+    readout_time("with the reset's release");
+    edges(3);
+
+    // EN low for 100 ns after DONE
+    en = 1'b0;
+    edges(2);
+    en = 1'b1;
+    readout_time("after EN low for 100 ns");
+    edges(3);
+
+    // EN low for 100 ns in the middle of the ramp
+    en = 1'b0;
+    edges(2);
+    en = 1'b1;
+    edges(stage_edge(RAMP, 15) + 20);
+    en = 1'b0;
+    edges(2);
+    en = 1'b1;
+    readout_time("after an abort and EN low for 100 ns");
+    offset = 20;
     edges(3);
     en = 1'b0;
-  endtask
-
-  task automatic drop_in(input stage_t stage, input int trim_code, input int later);
-    evaluate(trim_code, stage_edge(stage, trim_code) + later);
-    purge_wait();
-  endtask
-
-  task automatic directed;
-    int ramp;
-
-    // Reset and purge
-    rst_n = 1'b1;
-    en    = 1'b0;
-    trim  = 4'd0;
-    #10 rst_n = 1'b0;
-    edges(3);
-    rst_n = 1'b1;
     edges(PURGE_EDGES + 3);
+  endtask
 
-    // Fastest and slowest codes
-    evaluate(0, full_edges(0) + 4);
+  task automatic drop_in(input stage_t stage, input int trim_code, input int later, input int powerup = 0);
+    evaluate(trim_code, stage_edge(stage, trim_code, powerup) + later);
     purge_wait();
-    readout_time();
-    purge_wait();
+  endtask
 
-    // EN falling in each state
+  // EN falling in each state of an unvoted and a voted evaluation
+  task automatic drops(input int vote_code);
+    int ramp;
+    votes = vote_code;
     for (int code = 0; code <= 15; code += 15) begin
       ramp = ramp_edges(code);
       evaluate(code, 1);
@@ -321,27 +475,82 @@ module isaprint_seq_tb;
       drop_in(FULLON, code, 0);
       drop_in(FULLON, code, 1);
       for (int later = 0; later < 4; later++) drop_in(READ, code, later);
-      drop_in(READ, code, 25);
-      drop_in(READ, code, ROWS * ROW_EDGES - 1);
-      drop_in(DONE, code, 0);
-      drop_in(DONE, code, 1);
-      drop_in(DONE, code, 6);
+      if (vote_code == 0) begin
+        drop_in(READ, code, 25);
+        drop_in(READ, code, ROWS * ROW_EDGES - 1);
+        drop_in(DONE, code, 0);
+        drop_in(DONE, code, 1);
+        drop_in(DONE, code, 6);
+        drop_in(DONE, code, PURGE_EDGES + 4);
+      end else begin
+        for (int later = 0; later <= PURGE_EDGES + 1; later += 3) drop_in(OFF, code, later);
+        drop_in(ARM, code, 1, 1);
+        drop_in(RAMP, code, 3, 2);
+        drop_in(READ, code, 2, vote_count(vote_code) - 1);
+        drop_in(OFF, code, 1, vote_count(vote_code) - 1);
+        drop_in(READ, code, 1, vote_count(vote_code) + 1);
+      end
     end
+    votes = 2'd0;
+  endtask
+
+  // Whole voted evaluations with every count from 0 to N on some column
+  task automatic split_votes_run;
+    for (int vote_code = 1; vote_code <= 3; vote_code++) begin
+      split_mode  = 1;
+      split_votes = vote_count(vote_code);
+      votes       = vote_code;
+      evaluate(0, full_edges(0, vote_code) + 4);
+      purge_wait();
+      split_mode = 0;
+      evaluate(2, full_edges(2, vote_code) + 2);
+      purge_wait();
+    end
+    votes = 2'd1;
+    evaluate(15, full_edges(15, 1) + 3);
+    purge_wait();
+    votes = 2'd0;
+  endtask
+
+  task automatic directed;
+    // Reset and purge
+    rst_n = 1'b1;
+    en    = 1'b0;
+    trim  = 4'd0;
+    votes = 2'd0;
+    #10 rst_n = 1'b0;
+    edges(3);
+    rst_n = 1'b1;
+    edges(PURGE_EDGES + 3);
+
+    // Fastest and slowest codes, unvoted
+    evaluate(0, full_edges(0, 0) + 4);
+    purge_wait();
+    evaluate(15, full_edges(15, 0) + 4);
+    purge_wait();
+
+    readout_starts();
+    split_votes_run();
+    drops(0);
+    drops(1);
+    drops(3);
 
     // EN raised again before the purge has run
-    for (int low = 1; low < PURGE_EDGES; low += 9) begin
+    for (int low = 1; low < PURGE_EDGES; low += 3) begin
       evaluate(15, stage_edge(ARM, 15));
       edges(low);
-      evaluate(15, PURGE_EDGES + full_edges(15));
+      evaluate(15, PURGE_EDGES + full_edges(15, 0));
       purge_wait();
       evaluate(3, stage_edge(RAMP, 3) + 7);
       edges(low);
-      evaluate(3, PURGE_EDGES + full_edges(3));
+      evaluate(3, PURGE_EDGES + full_edges(3, 0));
       purge_wait();
-      evaluate(8, stage_edge(READ, 8) + 10);
+      votes = 2'd2;
+      evaluate(1, stage_edge(OFF, 1, 2) + 2);
       edges(low);
-      evaluate(8, PURGE_EDGES + full_edges(8));
+      evaluate(1, PURGE_EDGES + stage_edge(READ, 1, 6));
       purge_wait();
+      votes = 2'd0;
     end
 
     // TRIM moved during SYNC and RAMP
@@ -351,16 +560,31 @@ module isaprint_seq_tb;
     trim = 4'd2;
     edges(stage_edge(RAMP, 2) + 5);
     trim = 4'd15;
-    edges(full_edges(2));
+    edges(full_edges(2, 0));
     en   = 1'b0;
     purge_wait();
     trim = 4'd15;
     en   = 1'b1;
     edges(stage_edge(RAMP, 15) + 10);
     trim = 4'd0;
-    edges(full_edges(15));
+    edges(full_edges(15, 0));
     en   = 1'b0;
     purge_wait();
+
+    // TRIM and VOTES moved in the middle of a voted evaluation
+    trim  = 4'd1;
+    votes = 2'd2;
+    en    = 1'b1;
+    edges(stage_edge(OFF, 1, 3) + 2);
+    trim  = 4'd15;
+    votes = 2'd1;
+    edges(stage_edge(READ, 1, 6));
+    trim  = 4'd0;
+    votes = 2'd3;
+    edges(full_edges(1, 2));
+    en    = 1'b0;
+    purge_wait();
+    votes = 2'd0;
 
     // RST_N asserted mid-evaluation, EN held high
     trim = 4'd11;
@@ -373,11 +597,22 @@ module isaprint_seq_tb;
     rst_n = 1'b0;
     edges(1);
     rst_n = 1'b1;
-    edges(PURGE_EDGES + full_edges(11) + 2);
+    edges(PURGE_EDGES + full_edges(11, 0) + 2);
     rst_n = 1'b0;
     edges(1);
     rst_n = 1'b1;
-    edges(PURGE_EDGES + full_edges(11) + 2);
+    edges(PURGE_EDGES + full_edges(11, 0) + 2);
+    votes = 2'd3;
+    edges(1);
+    rst_n = 1'b0;
+    edges(1);
+    rst_n = 1'b1;
+    edges(PURGE_EDGES + stage_edge(OFF, 11, 1) + 3);
+    rst_n = 1'b0;
+    edges(1);
+    rst_n = 1'b1;
+    votes = 2'd0;
+    edges(PURGE_EDGES + full_edges(11, 0) + 2);
     en = 1'b0;
     purge_wait();
   endtask
@@ -385,22 +620,28 @@ module isaprint_seq_tb;
   // --------------------------------------------------------------------------
   // Random run
   // --------------------------------------------------------------------------
-  // Codes, the edge where EN falls, TRIM moves, rare RST_N pulses, EN low
-  // times shorter than the purge and the place of every input change within
-  // its cycle are drawn from the seed.
+  // Codes, votes, the edge where EN falls, TRIM and VOTES moves, rare RST_N
+  // pulses, EN low times shorter than the purge and the place of every input
+  // change within its cycle are drawn from the seed. Voted evaluations take
+  // the faster codes, so that many of them run to DONE.
   task automatic random_run;
-    int high, low, move_at, reset_at;
+    int high, low, move_at, reset_at, full;
     for (int evaluation = 0; evaluation < EVALUATIONS; evaluation++) begin
-      offset   = pick(10, 45);
-      trim     = pick(0, 15);
-      en       = 1'b1;
-      high     = pick(0, 1) ? PURGE_EDGES + full_edges(trim) + pick(0, 3) : pick(1, full_edges(trim));
+      offset = pick(10, 45);
+      votes  = pick(0, 1) ? 0 : pick(1, 3);
+      trim   = votes == 0 ? pick(0, 15) : (pick(0, 3) == 0 ? pick(4, 15) : pick(0, 3));
+      en     = 1'b1;
+      full   = full_edges(trim, votes);
+      high   = pick(0, 1) ? PURGE_EDGES + full + pick(0, 3) : pick(1, full);
       move_at  = pick(1, 2 * high);
       reset_at = pick(0, 24) == 0 ? pick(1, high) : -10;
       for (int index = 1; index <= high; index++) begin
         offset = pick(10, 45);
         edges(1);
-        if (index == move_at)      trim  = pick(0, 15);
+        if (index == move_at) begin
+          trim  = pick(0, 15);
+          votes = pick(0, 3);
+        end
         if (index == reset_at)     rst_n = 1'b0;
         if (index == reset_at + 2) rst_n = 1'b1;
       end
@@ -415,15 +656,34 @@ module isaprint_seq_tb;
   endtask
 
   // --------------------------------------------------------------------------
+  // Vote coverage
+  // --------------------------------------------------------------------------
+  // Every count from 0 to N must have reached a result at N = 3, 5 and 7.
+  task automatic vote_coverage;
+    for (int vote_code = 1; vote_code <= 3; vote_code++)
+      for (int count = 0; count <= vote_count(vote_code); count++)
+        if (!seen[vote_count(vote_code)][count]) begin
+          failures++;
+          $display("no result with %0d of %0d votes", count, vote_count(vote_code));
+        end
+  endtask
+
+  // --------------------------------------------------------------------------
   // Run
   // --------------------------------------------------------------------------
   initial begin
     $timeformat(-9, 0, " ns", 0);
     for (int index = 0; index < ROWS; index++) pattern[index] = $random(seed);
+    clear_reads();
     directed();
     random_run();
+    vote_coverage();
     $display("checks = %0d", checks);
     $display("complete = %0d", complete);
+    $display("unvoted_complete = %0d", unvoted_complete);
+    $display("voted_complete_3 = %0d", voted_complete[3]);
+    $display("voted_complete_5 = %0d", voted_complete[5]);
+    $display("voted_complete_7 = %0d", voted_complete[7]);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -12,6 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = "rtl/isaprint_seq.sv"
+# The sequencer instantiates the kit's clock-gate cell, whose functional
+# model Icarus reads from the kit.
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+KIT_MODEL = ["-DFUNCTIONAL", "-DUNIT_DELAY=", str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
 
 # figure, top, source, counts that must be above zero
 BENCHES = [
@@ -68,8 +72,8 @@ def run(command, log):
 
 def bench(root, folder, figure, top, source, counts):
     program = folder / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-I", str(root / "bench"), "-o", str(program), "-s", top, str(root / RTL), str(root / source)],
-        folder / f"{top}.compile.log")
+    run(["iverilog", "-g2012", "-I", str(root / "bench"), "-o", str(program), "-s", top, str(root / RTL), str(root / source),
+         *KIT_MODEL], folder / f"{top}.compile.log")
     output = run(["vvp", "-n", str(program)], folder / f"{top}.log")
     for line in output.splitlines():
         if not LINE.match(line):

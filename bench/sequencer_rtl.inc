@@ -45,18 +45,20 @@ Aclk  clk_cntl clk_d host_clock
 .model host_clock d_osc cntl_array=[0 2] freq_array=[20e6 20e6] duty_cycle=0.5
 + init_phase=0 rise_delay=250p fall_delay=250p
 
-Ain [rst_pin en_pin trim3_pin trim2_pin trim1_pin trim0_pin
+Ain [rst_pin en_pin trim3_pin trim2_pin trim1_pin trim0_pin vote1_pin vote0_pin
 + dl15 dl14 dl13 dl12 dl11 dl10 dl9 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0]
-+ [rst_d en_d trim3_d trim2_d trim1_d trim0_d
++ [rst_d en_d trim3_d trim2_d trim1_d trim0_d vote1_d vote0_d
 + dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] bridge_in
 
-Aseq [clk_d rst_d en_d trim3_d trim2_d trim1_d trim0_d
+Aseq [clk_d rst_d en_d trim3_d trim2_d trim1_d trim0_d vote1_d vote0_d
 + dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 + [pd_d clamp_d preset_d start_d fullon_d purge_d blhold_d preb_d wlen_d sae_d
 + t3_d t2_d t1_d t0_d a3_d a2_d a1_d a0_d
 + done_d valid_d row3_d row2_d row1_d row0_d
 + dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d
-+ dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] sequencer_rtl
++ dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
++ dmask15_d dmask14_d dmask13_d dmask12_d dmask11_d dmask10_d dmask9_d dmask8_d
++ dmask7_d dmask6_d dmask5_d dmask4_d dmask3_d dmask2_d dmask1_d dmask0_d] sequencer_rtl
 
 Aout [pd_d clamp_d preset_d start_d fullon_d purge_d blhold_d preb_d wlen_d sae_d
 + t3_d t2_d t1_d t0_d a3_d a2_d a1_d a0_d]
@@ -69,6 +71,11 @@ Apins [done_d valid_d row3_d row2_d row1_d row0_d
 + [done valid row3 row2 row1 row0
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] bridge_out
+
+Amask [dmask15_d dmask14_d dmask13_d dmask12_d dmask11_d dmask10_d dmask9_d dmask8_d
++ dmask7_d dmask6_d dmask5_d dmask4_d dmask3_d dmask2_d dmask1_d dmask0_d]
++ [dmask15 dmask14 dmask13 dmask12 dmask11 dmask10 dmask9 dmask8
++ dmask7 dmask6 dmask5 dmask4 dmask3 dmask2 dmask1 dmask0] bridge_out
 
 * ----------------------------------------------------------------------------
 * Control buffers

@@ -27,10 +27,10 @@ The block diagram is given below.
    IREF --> ramp_bias --IRAMP--> ramp_driver --VG--> header --VVDD--+
                                      ^             ^    ^           |
                                PRESET START   T[3:0] FULLON PD CLAMP v
-   CLK RST_N EN TRIM --> sequencer --A WLEN PURGE--> row_decoder --WL--> puf_array 16 x 16
-                           |   ^                                           | BL, BLB
-                           |   +-- D[15:0] <-- sense_amp x 16 <-- precharge x 16
-   DOUT ROW VALID DONE <---+
+   CLK RST_N EN TRIM VOTES --> sequencer --A WLEN PURGE--> row_decoder --WL--> puf_array 16 x 16
+                                 |   ^                                           | BL, BLB
+                                 |   +-- D[15:0] <-- sense_amp x 16 <-- precharge x 16
+   DOUT DMASK ROW VALID DONE <---+
 
 2 Pins
 ======
@@ -64,10 +64,18 @@ VDD. The pins are listed below.
      - high: evaluate once and hold the result; low: power down and purge
    * - TRIM[3:0]
      - input
-     - ramp code k, registered when EN rises
+     - ramp code k, taken with VOTES on the first exit from OFF after EN
+       rises, 3 to 9 cycles after EN rises; hold both from EN rising to DONE
+   * - VOTES[1:0]
+     - input
+     - 0: one power-up reads all 16 rows; 1, 2, 3: 3, 5, 7 power-ups a row
+       and a majority vote
    * - DOUT[15:0]
      - output
-     - one row of the fingerprint
+     - one row of the fingerprint, the majority of its reads when voted
+   * - DMASK[15:0]
+     - output
+     - columns of DOUT whose reads were not all equal; zero when VOTES is 0
    * - ROW[3:0]
      - output
      - row index of DOUT
@@ -124,14 +132,14 @@ An evaluation runs through the states below. Cycle counts are for code k.
      - Cycles
      - Action
    * - OFF
-     - at least 23
+     - at least 8
      - PD high: VVDD clamped to VSS, word lines high, bit lines held low (the purge)
    * - SYNC
      - 2
-     - EN through a two-flop synchroniser, TRIM registered
+     - EN through a two-flop synchroniser
    * - ARM
      - 4
-     - PD low: word lines low, ramp bias awake, PRESET holds VG, clamp on
+     - PD low: word lines low, ramp bias awake, PRESET holds VG, clamp on; TRIM and VOTES taken on its first edge
    * - RAMP
      - 5 (k + 1) + 4
      - START: clamp and preset released, VG falls at I_R, VVDD ramps and the cells decide
@@ -142,22 +150,83 @@ An evaluation runs through the states below. Cycle counts are for code k.
      - 3 x 16
      - per row: precharge, word line on, sense amplifiers fire, D captured, VALID
    * - DONE
-     - 1
-     - DONE high, outputs held until EN falls
+     - until EN falls
+     - DONE high, outputs held; the core back in OFF one cycle after the last row, the sequencer's clock gated 8 cycles later
 
-One evaluation at k = 15 takes 142 cycles (7.1 us) from EN rising to DONE.
-EN low forces OFF at once in any state. At OFF entry the header's gates rise
-against a weak clamp, and the strong clamp follows once the header is off.
-The purge raises the word lines in four groups of four only once the strong
-clamp is on. OFF is held for 23 cycles before a new EN is accepted, so every
-evaluation starts from a purged array. The curves of VVDD at four codes are
-shown in the figure below.
+One evaluation at k = 15 takes 142 cycles (7.1 us) from EN rising on a
+purged array to DONE, and 148 cycles (7.4 us) from EN raised with the
+reset's release, which waits for the whole purge. EN low forces OFF at once
+in any state. At OFF entry the header's gates rise against a weak clamp,
+and the strong clamp follows once the header is off. The purge raises the
+word lines in four groups of four only once the strong clamp is on, 64 to
+120 ns after OFF entry, and OFF is held for 8 cycles before a new
+evaluation starts, so every evaluation starts from a purged array. The
+curves of VVDD at four codes are shown in the figure below.
 
 .. image:: datasheet_vvdd.png
 
 Figure 1. VVDD of the transistor ramp at k = 0, 3, 7 and 15, tt, seed 1,
 extracted array, up to 85 % of VDD, where the model's ramp runs stop
 (``make model-sweep``, drawn by tools/datasheet_plots.py).
+
+4.1 Voted evaluation
+--------------------
+
+With VOTES above 0 each row is read after N complete power-ups (OFF with its
+purge, ARM, RAMP, FULLON), and each power-up reads that row alone. The
+sequencer counts the ones of every column, and after the N-th read DOUT is
+the majority (a count of at least (N + 1) / 2), DMASK marks every column
+whose count is neither 0 nor N, and VALID is high for one cycle. DONE
+follows row 15. The cycles of one voted power-up are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - OFF
+     - ARM
+     - RAMP
+     - FULLON
+     - READ of one row
+     - Power-up
+   * - 0
+     - 9
+     - 4
+     - 9
+     - 2
+     - 3
+     - 27 cycles (1.35 us)
+   * - 15
+     - 9
+     - 4
+     - 84
+     - 2
+     - 3
+     - 102 cycles (5.1 us)
+
+A voted fingerprint is 16 N power-ups, less the OFF after the last and plus
+the synchroniser's cycles, from EN rising on a purged array to DONE. Its
+times are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - N = 3
+     - N = 5
+     - N = 7
+   * - 0
+     - 64.55 us
+     - 107.75 us
+     - 150.95 us
+   * - 15
+     - 244.55 us
+     - 407.75 us
+     - 570.95 us
+
+The host enrolls with N = 7 and keeps DOUT and DMASK, and can read later
+with N = 5 and compare the unmasked bits only. The model of the voted and
+masked HD is not built yet (section 8).
 
 5 Trim procedure
 ================
@@ -413,8 +482,9 @@ Figure 4. The drawn array (layout/puf_array_png.py).
 =================
 
 The items below are open. The ramp time at the crossings, the vertical bit
-correlation and the evaluate deck's time step are listed with their reasons
-in the project's pending list, which CI prints; the stretch row is printed
+correlation, the evaluate deck's time step, the model of the modes, the
+header's layout and the preset loop's row are listed with their reasons in
+the project's pending list, which CI prints; the stretch row is printed
 by the sign-off and gates nothing, and the blocks other than the array
 are judged as schematics, as the sign-off does for what stays schematic.
 
@@ -438,9 +508,15 @@ are judged as schematics, as the sign-off does for what stays schematic.
        the Q-to-Q coupling of vertically adjacent cells. The layout repair is
        not made.
    * - Time step of the evaluate deck at sf_cold
-     - Halving the step moves its ones fraction by 1.17 to 1.56 points in
-       the same 9 cells, over the one point that lets a counted deck keep its
+     - Halving the step moves its ones fraction by 1.17 to 1.56 points, on
+       10, 2 and 1 ns, over the one point that lets a counted deck keep its
        step. Every read bit equals its cell in every run.
+   * - Model of the voted and masked HD
+     - Not built yet. The macro's vote is built and checked on transistors
+       (section 6.1), but the HD after a vote, the masked HD and the
+       enrollment across temperature have no model rows yet.
+   * - Preset loop stability
+     - The preset OTA's loop has no deck or row of its own yet.
    * - Blocks not drawn
      - Only the array is drawn. The header, ramp driver and bias, row
        decoder, word-line drivers, precharge and sense amplifiers are

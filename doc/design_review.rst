@@ -414,3 +414,100 @@ signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
        series with the gates miss (0.24 to 0.47), because a gate source
        also drives its changes through the gate capacitance; that variant
        is in the design failures list.
+
+6 Review of the modes and of the built design
+=============================================
+
+The plan's voted evaluation was reviewed before it was built, and the built
+design was read again after the specification was signed off. The table
+below gives the findings that the sequencer and its benches answer, each
+with its fix and the row or run that covers it. Figures without a run named
+come from the README's CI run; the rest name their command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Row or run
+   * - G1
+     - The sequencer left OFF only 23 cycles after OFF entry, so an EN
+       raised with the reset's release read out in 8.115 us at k = 15, and
+       one raised 100 ns after EN fell in 8.050 us, against 8 us. The
+       evaluate deck raised EN as the purge ended and missed it.
+     - serious
+     - The purge lasts 8 cycles (9 between votes), which its row shows to
+       be enough: the strong clamp is on 64 to 120 ns after OFF entry and
+       the last word lines 70 to 138 ns. The evaluate deck raises EN with
+       the reset's release. TRIM and VOTES are taken on the first exit from
+       OFF after EN rises.
+     - readout_time (evaluate, EN with the reset's release). The logic
+       bench holds 148 cycles from a wake-up, 142 after EN low for 100 ns
+       from DONE and 146 after an abort, against 150. purge_residual.
+   * - F1
+     - With EN high after DONE the core stayed powered (0.78 uA at tt,
+       1.84 uA at ff_hot) and the gate-level sequencer ran on its clock
+       (about 26 uA), and the array sat in its power-up state at full VDD.
+     - serious
+     - DONE takes the core back to OFF (PD, CLAMP, PURGE and BLHOLD high on
+       the edge that takes the last row) while DONE and the outputs hold,
+       and the main register group's clock gate closes once DONE is out
+       and the purge has counted its 8 cycles.
+     - idle_current_after_done (powerdown, ff_hot, gate-level sequencer);
+       the logic bench checks every control after DONE.
+   * - E1
+     - 69 vote flops on the free-running clock would about double the
+       sequencer's energy, which is almost all clock.
+     - serious
+     - Four clock gates (sky130_fd_sc_hd__dlclkp): the main group, stopped
+       after DONE; the trim register, clocked on the first exit from OFF
+       only; the vote counters, on the read edges of a voted run; DOUT,
+       DMASK and ROW, when a row's result is taken.
+     - energy and voted_fingerprint_energy; the README gives the
+       sequencer's flops, area and energy before and after.
+   * - E3
+     - A trim register loaded on every exit from OFF takes a moved TRIM in
+       the middle of a row's votes, and a VOTES register the same way
+       judges counts made under N = 7 against N = 3.
+     - serious
+     - TRIM and VOTES load once, on the first exit from OFF after EN rises
+       (a flag that EN low and RST_N clear). EN low resets the row, the
+       vote count and the counters.
+     - logic_bench: TRIM and VOTES moved during a voted run, the directed
+       case and the random runs; the planted fault of a majority at N / 2.
+   * - E4
+     - Three power-ups in one whole-circuit run have different time-step
+       histories, so DMASK can read non-zero with no remanence, and a DMASK
+       stuck at zero passes a row that compares it with zero.
+     - serious
+     - voted_row compares DOUT and DMASK with the majority and the
+       disagreement of the power-ups' own cell states. purge_residual
+       measures the nodes after the shortest OFF with the array preloaded
+       with the complement of its power-up. The step check runs at k = 0.
+     - voted_row, purge_residual; ``python3 tools/step_check.py --code 0``
+       (README, step check): at k = 0 the power-up settles at 0.25 ns, where
+       0.125 ns changes no cell at any corner.
+   * - E6
+     - The OFF between votes is one cycle longer than the purge count,
+       because the counter clears on the edge that enters OFF.
+     - minor
+     - The cycle tables count it: 9 cycles of OFF between votes, a power-up
+       of 27 cycles at k = 0 and 102 at k = 15.
+     - The logic bench's voted timeline; datasheet, section 4.
+   * - G2
+     - vvdd_below_vdd's worst margin put VVDD 17.5 mV above a 1.98 V supply
+       for a few nanoseconds at OFF entry.
+     - minor
+     - No change: a transient of nanoseconds within 20 mV of the supply's
+       upper end, inside the devices' rating at the supply's own range.
+     - vvdd_below_vdd, which now also covers the OFF entry at DONE.
+
+Finding E2 (CI time and memory) is answered by the runs' layout: voted_row
+at tt, purge_residual on one seed a corner, the gate-level runs taking turns
+(bench/gate_level.py), and the energy benches' sequencer at k = 0 with the
+RAMP cycles of k = 15 added; the README measures CI. E5 and G3 belong to the
+header's layout and its preset loop, which are not built yet and are listed
+in signoff/pending.

@@ -383,3 +383,68 @@ except where an entry names them. The later entries name theirs.
      - In batch mode ngspice runs a deck's own analyses again after a
        control block that does not quit.
      - Every control block that follows a deck's .tran ends with quit.
+   * - The whole-circuit evaluation with the core returning to OFF at DONE
+       printed ``Error: time reversal (7.574999e-06->7.571814109e-06) in
+       Icarus Shim VPI!`` twice, and the hand runner voided it (tt, seed 1,
+       10 ns step). The voted-row deck met the same at 1.275 us, where the
+       first FULLON rises.
+     - d_cosim cannot undo a time step that ngspice rejects after Icarus
+       has run to its end. The OFF entry after the last row moves the
+       header's gates and clamps while clock edges arrive, and a step
+       there was rejected after the edge at 7.575 us had been run.
+     - The evaluate deck puts a breakpoint every 0.5 ns through the 250 ns
+       after the OFF-entry edge (a zero-amplitude pulse at the host
+       timing's t_off_entry), and the voted-row deck runs on a 1 ns
+       largest step. The evaluate deck then ran clean at tt (seed 1), and
+       the voted-row deck at tt (seeds 1 and 2).
+   * - The mapped sequencer at transistor level never raised DONE in the
+       power-down deck (ff_hot, seed 1): the ramp counter held 5 for two
+       edges, RAMP lasted 11 cycles where the RTL takes 9, and the state
+       flops lost their one-hot state. The same run of the netlist mapped
+       before the vote counted 3, 1, 4 in RAMP at ff_hot.
+     - ngspice's default trtol of 7, in a deck without XSPICE devices,
+       let steps of 0.16 to 0.47 ns cross a gated clock's edge, and flops
+       missed edges or took them twice. A clock-gate cell of 1x drive on
+       40 clock pins made the edge about 1 ns long and the fault likelier.
+       The same netlist counted correctly at tt on the same step.
+     - The groups of 36 to 48 flops take sky130_fd_sc_hd__dlclkp_4, and
+       every deck of the mapped sequencer sets trtol=1 (steps of 3 to
+       50 ps across the edges, 1.5 times the time points). The counter then
+       counts 0 to 8 in RAMP at ff_hot and tt, and the logic bench passes
+       on the mapped netlist in Icarus as on the RTL.
+   * - The power-down deck with the mapped sequencer (6.2 GB) was killed by
+       the kernel while three other simulations ran beside it.
+     - The voted sequencer has 6,629 MOS devices, 2.5 times the one
+       before, and each holds about 0.6 MB in ngspice.
+     - The power-down bench runs the core with the RTL sequencer and the
+       mapped sequencer alone side by side, as the energy bench does, and
+       takes its turn alone (bench/gate_level.py), so it never runs beside
+       the energy benches' sequencer runs.
+   * - The voted sequencer's energy a cycle read 1.61 and 1.64 pJ, about a
+       third above an estimate from the held-low sense outputs.
+     - The stand-in sense outputs toggled every 150 ns in three phases, two
+       of which were the same, so all 16 columns changed 34 times in a
+       voted power-up where the array's read changes them at most once.
+     - The stand-in's half-period is the timing's sense_half: one row's
+       read in an evaluation, one power-up in a voted one, in two phases.
+   * - The array's power-up at k = 0 on the stability deck's 1 ns step
+       differed from 0.5 ns in 27 cells at ss_cold and 22 at sf_cold
+       (seed 1), and the purge bench's reference on the core in 20 cells
+       at tt against 0.25 ns.
+     - At k = 0 VVDD rises about 7 V/us where the cells part, so a
+       nanosecond step still decides the cells of smallest offset.
+     - ``python3 tools/step_check.py --code 0`` shows 0.25 ns against
+       0.125 ns changing no cell at any corner. The benches at k = 0 that
+       count cells compare them with their own states (voted_row) or need
+       full-rail values only (the purge's preload); README, step check.
+   * - The power-down bench read 3,066 nA with EN low and CLK stopped, 3,049
+       nA of it in the mapped sequencer (ff_hot, seed 1), against about
+       40 nA before the vote.
+     - The stand-in sense outputs of the sequencer's run kept toggling
+       after the read, and D now feeds the vote counters' adders, which
+       switched at every change.
+     - The stand-ins hold low from the timing's t_sense_end, through a kit
+       AND gate on the host's supply, as the sense latches hold D once the
+       read is over. A first version stopped them with the PULSE source's
+       count of pulses, which left one stand-in at 0.75 V after its last
+       pulse (tt, seed 1) and 253 nA in the energy bench's leakage window.

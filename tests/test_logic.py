@@ -76,7 +76,7 @@ def copy_project(folder, patch=None):
 
 
 def test_reset_test_sees_a_flop_left_out_of_reset(tmp_path, capsys):
-    root = copy_project(tmp_path / "copy", "tests/cases/seq_trim_without_reset.patch")
+    root = copy_project(tmp_path / "copy", "tests/cases/seq_row_without_reset.patch")
     assert logic.main(["--root", str(root), str(tmp_path / "run")]) == 0
     assert "unknown_outputs = 4" in capsys.readouterr().out.splitlines()
 

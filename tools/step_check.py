@@ -2,13 +2,14 @@
 # ============================================================================
 # step_check.py  Cells that change when the power-up step is halved
 # ============================================================================
-"""Power the array up with the stability bench's deck at k = 15 on its maximum
-step and on half of it, at each corner, and print the cells whose final state
-differs. With --deck, run a whole deck (bench/evaluate.sp, bench/ramp.sp) on
+"""Power the array up with the stability bench's deck at k = 15 (or the code
+given) on its maximum step and on half of it, at each corner, and print the
+cells whose final state differs. With --deck, run a whole deck (bench/evaluate.sp, bench/ramp.sp) on
 its own step and on half of it, and print its figures from both runs and the
 cells whose state at the read differs.
 
-    python3 tools/step_check.py [--corners tt,ss_cold] [--seed 1] [--jobs 5] [--deck bench/evaluate.sp]
+    python3 tools/step_check.py [--corners tt,ss_cold] [--seed 1] [--code 0] [--step 1e-9] [--jobs 5]
+    python3 tools/step_check.py --deck bench/evaluate.sp [--corners ...]
 """
 
 import argparse
@@ -95,14 +96,14 @@ def deck_check(args, corners):
     return 1 if failed else 0
 
 
-def power_up(corner, seed, step, folder):
-    """Every cell's logic state and the run's wall time, at the corner on the step."""
-    place = folder / corner / f"step_{step * 1e12:.0f}ps"
+def power_up(corner, seed, step, folder, code=stability.CODE):
+    """Every cell's logic state and the run's wall time, at the corner and code on the step."""
+    place = folder / corner / f"k{code}_step_{step * 1e12:.0f}ps"
     place.mkdir(parents=True, exist_ok=True)
     header, netlist = deck_inputs(corner, seed, place)
     begun = time.monotonic()
     log = stability.simulate(place, "power_up",
-                             stability.deck(header, netlist, max_step=step))
+                             stability.deck(header, netlist, code=code, max_step=step, cells=True))
     return stability.states(log), time.monotonic() - begun
 
 
@@ -111,6 +112,7 @@ def main(argv):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--step", type=float, default=stability.MAX_STEP)
+    parser.add_argument("--code", type=int, default=stability.CODE, choices=range(16))
     parser.add_argument("--jobs", type=int, default=5)
     parser.add_argument("--deck", help="a whole deck run on its own step and on half of it")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "step_check")
@@ -133,7 +135,7 @@ def main(argv):
 
     def attempt(case):
         try:
-            return power_up(case[0], args.seed, case[1], args.folder)
+            return power_up(case[0], args.seed, case[1], args.folder, args.code)
         except (OSError, RuntimeError, LogError) as error:
             return str(error)
 
@@ -141,8 +143,8 @@ def main(argv):
         results = dict(zip(cases, pool.map(attempt, cases)))
 
     failed = 0
-    print(f"| corner | step ns | ones_pct | run s | half-step ones_pct | run s | cells that differ |")
-    print("|---|---|---|---|---|---|---|")
+    print(f"| corner | code | step ns | ones_pct | run s | half-step ones_pct | run s | cells that differ |")
+    print("|---|---|---|---|---|---|---|---|")
     for corner in corners:
         full, half = results[(corner, args.step)], results[(corner, args.step / 2)]
         if isinstance(full, str) or isinstance(half, str):
@@ -151,7 +153,7 @@ def main(argv):
             continue
         differ = [f"r{row:02d}c{column:02d}" for row in range(ROWS) for column in range(COLUMNS)
                   if full[0][row][column] != half[0][row][column]]
-        print(f"| {corner} | {args.step * 1e9:g} | {ones_pct(full[0]):.2f} | {full[1]:.0f} "
+        print(f"| {corner} | {args.code} | {args.step * 1e9:g} | {ones_pct(full[0]):.2f} | {full[1]:.0f} "
               f"| {ones_pct(half[0]):.2f} | {half[1]:.0f} | {len(differ)} {' '.join(differ)} |")
     return 1 if failed else 0
 

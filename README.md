@@ -20,17 +20,21 @@ ramp the header is driven fully on and the 16 rows are read one at a time
 through bit-line precharge and StrongARM sense amplifiers. The sequencer
 (rtl/isaprint_seq.sv) runs the evaluation from the 20 MHz clock. Its wait
 from START to FULLON is 5 (k + 1) + 4 cycles, 84 at k = 15 where the plan
-budgeted 80, so one evaluation at k = 15 takes 142 cycles (7.1 us) from EN
-rising to DONE against the 8 us limit, as the sequencer's testbench counts it.
+budgeted 80. The purge in OFF lasts 8 cycles, so one evaluation at k = 15
+takes 142 cycles (7.1 us) from EN rising on a purged array to DONE and 148
+cycles (7.4 us) from EN raised with the reset's release, as at a wake-up,
+against the 8 us limit, as the sequencer's testbench counts it. On DONE the
+core returns to OFF while DONE and the last outputs hold, and the
+sequencer's clock is gated until EN falls.
 
 ```
  IREF 1uA --> ramp_bias --IRAMP--> ramp_driver --VG--> header (1+1+2+4+8 units, C_M each) --VVDD--+
                                        ^               ^   ^   ^                                |
                                  PRESET START       T[3:0] FULLON PD CLAMP                       v
- CLK, RST_N, EN, TRIM --> sequencer --A[3:0] WLEN PURGE--> row_decoder + wl_driver --WL[15:0]--> puf_array 16x16
-        ^                     |                                                                  | BL/BLB[15:0]
-        +---- D[15:0] <- sense_amp x16 <-SAE-- sequencer --PREB BLHOLD--> precharge x16 <--------+
- DOUT[15:0] ROW[3:0] VALID DONE <-- sequencer
+ CLK, RST_N, EN, TRIM, VOTES --> sequencer --A[3:0] WLEN PURGE--> row_decoder + wl_driver --WL[15:0]--> puf_array 16x16
+        ^                            |                                                                  | BL/BLB[15:0]
+        +---- D[15:0] <- sense_amp x16 <-SAE-- sequencer --PREB BLHOLD--> precharge x16 <---------------+
+ DOUT[15:0] DMASK[15:0] ROW[3:0] VALID DONE <-- sequencer
 ```
 
 The header has a CLAMP input of its own, so the clamp stays on through ARM
@@ -42,8 +46,25 @@ never meets a conducting header. The header passes the strong clamp's gate
 (SG) to the row decoder, whose purge raises the word lines only once SG is
 high, in four groups of four about 2.8 ns apart at tt, so the cells never
 run VVDD into the held bit lines and the word lines' charge is spread over
-four edges. The sequencer holds OFF for 23 cycles, so the purge itself
-lasts at least 1 us.
+four edges. The strong clamp is on 64 to 120 ns after OFF entry and the
+last word lines 70 to 138 ns (the purge bench, five corners, seed 1), so
+the sequencer holds OFF for 8 cycles (400 ns), and the array's nodes are
+within 0.011 mV of each other at the end of it.
+
+With VOTES[1:0] above 0 the sequencer takes a temporal majority vote. For
+each row it runs N = 3, 5 or 7 complete power-ups (OFF with its purge, ARM,
+RAMP, FULLON), reads that row alone after each, and counts the ones of each
+column in 16 three-bit counters. After the N-th read DOUT is the majority,
+DMASK marks the columns whose reads were not all equal, and VALID is high
+for one cycle. A power-up takes 27 cycles at k = 0 and 102 at k = 15, so a
+fingerprint at N = 7 takes 151 us and 571 us. TRIM and VOTES are taken once,
+on the first exit from OFF after EN rises, and EN low resets the row, the
+vote count and the counters. With VOTES at 0 the outputs carry the same
+bits, rows and order as one unvoted evaluation. Four clock gates
+(sky130_fd_sc_hd__dlclkp) give each register group only the edges that can
+change it: the main group stops after DONE, the trim register takes one
+edge, the vote counters the read edges of a voted run, and DOUT, DMASK and
+ROW the edge that takes a row's result.
 
 The cell model (model/) reads its inputs from the benches' own netlist.
 Each array device is mapped to its cell and role by its nets in Magic's
@@ -291,8 +312,26 @@ and 49.22 % (3, 2, 2, 7 and 0 cells), so sf_cold still moves by 1.17
 points. At sf_cold the runs on 10, 5, 2 and 1 ns differ among themselves
 only in the same 9 cells, and in no order with the step (10 against 1 ns: 6
 cells; 5 against 1 ns: 2; 2 against 1 ns: 7), so a shorter step does not
-settle them. The deck keeps 10 ns, and the sf_cold figure is listed in
-signoff/pending. The ramp deck (k = 0, 0.5 ns against 0.25 ns) prints no
+settle them. A third attempt ran a copy of the deck with EN raised at the
+reset's release and `.tran 10n 9.1u 0 1n` at sf_cold (`python3
+tools/step_check.py --deck COPY --corners sf_cold`, seed 1): on 1 ns
+against 0.5 ns it read 48.05 against 49.61 % with 4 cells apart (r00c15
+r06c11 r09c07 r12c02) and every bit read equal to its cell. The stability
+deck settles at 1 ns, so the likely cause is the d_cosim sequencer's
+events, which set breakpoints and steps of their own. The deck keeps 10
+ns, and the sf_cold figure is listed in signoff/pending with its three
+attempts.
+
+At k = 0 the array's power-up on the stability deck (`python3
+tools/step_check.py --code 0 --step 1e-9`, then `--step 0.5e-9` and `--step
+0.25e-9`, seed 1) changed between 1 and 0.5 ns in 1, 27, 0, 22 and 0 cells
+at tt, ss_cold, ff_hot, sf_cold and fs_hot, between 0.5 and 0.25 ns in 0,
+3, 0, 1 and 0, and between 0.25 and 0.125 ns in none. VVDD rises about 7
+V/us at k = 0 where the cells part, so that power-up settles only at
+0.25 ns. The voted_row bench runs at k = 0 on a 1 ns step and compares DOUT
+and DMASK with the three power-ups' own cell states, which no step decides
+for the row, and the purge bench's reference power-up needs full-rail
+values only. The ramp deck (k = 0, 0.5 ns against 0.25 ns) prints no
 cell states; its split figures moved by at most 0.0005 in slope ratio and
 0.03 mV in the first and median parting VVDD at every corner.
 
@@ -492,7 +531,8 @@ under $PDK_ROOT are taken from the machine.
 | `make crossings`   | the shortest benches once at the crossings of the ranges, seed 1            |
 | `make montecarlo`  | the array's power-up for seeds 1 to 16 at the five corners, with the inter-die statistics |
 | `make sensitivities CORNER=tt` | each device's power-up and static weight at k = 0 and k = 15    |
-| `make step-check`  | the stability deck's power-up at its step and at half of it, five corners   |
+| `make step-check`  | the stability deck's power-up at its step and at half of it, five corners, at k = 15 and at k = 0 |
+| `make gate-logic`  | the sequencer's testbench and reset test on its mapped netlist of kit cells (Icarus) |
 | `make sign-agreement` | the sign of each cell's offset against its power-up, three sets of weights, five corners |
 | `make draw-check`  | a few devices' drawn shifts in the model's deck and in two bench decks      |
 | `make model-sweep` | the cell model of one die at every code and corner, and VVDD at four codes  |
