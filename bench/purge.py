@@ -13,10 +13,10 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+import stability
 from array_log import COLUMNS, ROWS, LogError, logic, ones_pct, read_cells, read_value
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -112,15 +112,7 @@ def deck(header, netlist, preload=None, max_step=None):
 
 def simulate(folder, name, text):
     """The run's log, after checking that ngspice ran clean from a converged operating point."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, ROOT=str(ROOT)))
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.split("\n") if line.lstrip().lower().startswith("error")]
-    if done.returncode or errors:
-        raise LogError(f"ngspice failed on {name}: {(errors or ['exit code %d' % done.returncode])[0]}")
+    log = stability.simulate(folder, name, text)
     # The transient fallback would start the cells from an unsettled core.
     if "transient op" in log.lower():
         raise LogError(f"the operating point of {name} converged only by the transient fallback")
