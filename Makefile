@@ -130,17 +130,24 @@ noise-check: all deps extract
 datasheet-plots: deps
 	$(PYTHON) tools/datasheet_plots.py
 
-# Seven runs at once, for a 20 GB budget: a whole-circuit simulation holds
-# about 2.3 GB and the power-down bench 3.8 GB, and every run holds one
-# ngspice at a time but the energy bench's, which holds two (4.1 GB). The
-# evaluate runs come first and have ended before the energy runs start, so
-# seven stay under 19 GB (README, bench table).
+# The macro's configuration takes seven cores, for a 20 GB budget: a
+# whole-circuit simulation holds about 2.3 GB, the mapped sequencer at
+# transistor level 4.1 GB, and the energy and power-down benches hold two
+# simulations each (README, bench table). pytest and the block
+# configurations (one run at a time, 1.5 GB) share the eighth core and end
+# within the first ten minutes; their logs are printed after the macro's.
 test: all deps extract
-	$(PYTHON) -m pytest -q tests
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run -j 7 $$config || status=1; \
-	done; \
+	@status=0; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	( failed=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml|signoff/isaprint.toml) continue;; esac; \
+	    signoff run -j 1 $$config || failed=1; \
+	  done; exit $$failed ) > build/blocks_signoff.log 2>&1 & blocks=$$!; \
+	signoff run -j 7 signoff/isaprint.toml || status=1; \
+	wait $$tests || status=1; \
+	wait $$blocks || status=1; \
+	echo "pytest:"; cat build/pytest.log; \
+	echo "Block configurations:"; cat build/blocks_signoff.log; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 tables: deps

@@ -5,22 +5,26 @@
 that several benches print from them."""
 
 import math
+import os
 import re
+import sys
+from pathlib import Path
 
 ROWS = COLUMNS = 16
 EARLY_VVDD = 0.4
-MEASURE = re.compile(r"^\s*([a-z]+)_r(\d\d)c(\d\d)\s*=\s*(\S+)", re.M)
+MEASURE = re.compile(r"^\s*([a-z]+\d*)_r(\d\d)c(\d\d)\s*=\s*(\S+)", re.M)
 
 
 class LogError(Exception):
     """The log lacks a measure, or holds one that is not a finite number."""
 
 
-def read_cells(text, kinds):
-    """{kind: 16 x 16 list of volts} for each kind asked for; every cell must be there."""
-    values = {kind: [[None] * COLUMNS for _ in range(ROWS)] for kind in kinds}
+def read_cells(text, kinds, rows=ROWS):
+    """{kind: rows x 16 list of volts} for each kind asked for, from row 0 on;
+    every cell of those rows must be there."""
+    values = {kind: [[None] * COLUMNS for _ in range(rows)] for kind in kinds}
     for kind, row, column, word in MEASURE.findall(text):
-        if kind not in values or int(row) >= ROWS or int(column) >= COLUMNS:
+        if kind not in values or int(row) >= rows or int(column) >= COLUMNS:
             continue
         try:
             number = float(word)
@@ -30,10 +34,27 @@ def read_cells(text, kinds):
             raise LogError(f"{kind}_r{row}c{column} is not finite")
         values[kind][int(row)][int(column)] = number
     missing = [f"{kind}_r{row:02d}c{column:02d}" for kind, grid in values.items()
-               for row in range(ROWS) for column in range(COLUMNS) if grid[row][column] is None]
+               for row in range(rows) for column in range(COLUMNS) if grid[row][column] is None]
     if missing:
         raise LogError(f"{len(missing)} measures missing, first {missing[0]}")
     return values
+
+
+def post_main(argv, name, figures, word_lines):
+    """Run a bench's post script: read run.log in the folder given, or in
+    $SIGNOFF_DIR, print the lines made of its words, then its figures."""
+    place = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    path = place / "run.log" if place.is_dir() else place
+    try:
+        numbers, words = figures(path.read_text(errors="replace"))
+    except (OSError, LogError) as error:
+        print(f"{name}: {path}: {error}", file=sys.stderr)
+        return 1
+    for line in word_lines(words):
+        print(line)
+    for figure, number in numbers.items():
+        print(f"{figure} = {number:.6g}")
+    return 0
 
 
 def read_value(text, name):

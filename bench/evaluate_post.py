@@ -10,11 +10,9 @@ column as VALID falls for its row, and the split is Q as VVDD first passes 0.4 V
     python3 bench/evaluate_post.py [RUN_FOLDER or LOG]   (default $SIGNOFF_DIR)
 """
 
-import os
 import sys
-from pathlib import Path
 
-from array_log import COLUMNS, LogError, agreeing, logic, ones_pct, read_cells, read_value, split_rms_mv
+from array_log import COLUMNS, agreeing, logic, ones_pct, post_main, read_cells, read_value, split_rms_mv
 
 
 def figures(text):
@@ -29,18 +27,8 @@ def figures(text):
 
 
 def main(argv):
-    place = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    path = place / "run.log" if place.is_dir() else place
-    try:
-        numbers, words = figures(path.read_text(errors="replace"))
-    except (OSError, LogError) as error:
-        print(f"evaluate_post: {path}: {error}", file=sys.stderr)
-        return 1
-    for row, word in enumerate(words):
-        print(f"fingerprint row {row:2d}: {word:04X}")
-    for name, number in numbers.items():
-        print(f"{name} = {number:.6g}")
-    return 0
+    return post_main(argv, "evaluate_post", figures,
+                     lambda words: (f"fingerprint row {row:2d}: {word:04X}" for row, word in enumerate(words)))
 
 
 if __name__ == "__main__":

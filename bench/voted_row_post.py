@@ -11,36 +11,11 @@ states were not all equal. DOUT and DMASK are read as VALID first falls.
     python3 bench/voted_row_post.py [RUN_FOLDER or LOG]   (default $SIGNOFF_DIR)
 """
 
-import math
-import os
-import re
 import sys
-from pathlib import Path
 
-from array_log import COLUMNS, LogError, read_value, split_rms_mv
+from array_log import post_main, read_cells, read_value, split_rms_mv
 
 POWERUPS = 3
-ROW_MEASURE = re.compile(r"^\s*([a-z]+\d*)_r00c(\d\d)\s*=\s*(\S+)", re.M)
-
-
-def read_row(text, kinds):
-    """{kind: 16 volts of row 0} for each kind asked for; every column must be there."""
-    values = {kind: [None] * COLUMNS for kind in kinds}
-    for kind, column, word in ROW_MEASURE.findall(text):
-        if kind not in values or int(column) >= COLUMNS:
-            continue
-        try:
-            number = float(word)
-        except ValueError:
-            raise LogError(f"{kind}_r00c{column} is not a number: {word}") from None
-        if not math.isfinite(number):
-            raise LogError(f"{kind}_r00c{column} is not finite")
-        values[kind][int(column)] = number
-    missing = [f"{kind}_r00c{column:02d}" for kind, row in values.items()
-               for column in range(COLUMNS) if row[column] is None]
-    if missing:
-        raise LogError(f"{len(missing)} measures missing, first {missing[0]}")
-    return values
 
 
 def word(bits):
@@ -51,8 +26,8 @@ def figures(text):
     """({figure: number}, {name: 16-bit word}) from the log's text."""
     vdd = read_value(text, "vdd_v")
     powerups = range(1, POWERUPS + 1)
-    values = read_row(text, [f"{side}{powerup}" for powerup in powerups for side in ("q", "qb")]
-                      + ["split", "dout", "dmask"])
+    kinds = [f"{side}{powerup}" for powerup in powerups for side in ("q", "qb")] + ["split", "dout", "dmask"]
+    values = {kind: cells[0] for kind, cells in read_cells(text, kinds, rows=1).items()}
     states = [[q > qb for q, qb in zip(values[f"q{powerup}"], values[f"qb{powerup}"])] for powerup in powerups]
     ones = [sum(column) for column in zip(*states)]
     majority = [count > POWERUPS // 2 for count in ones]
@@ -77,18 +52,8 @@ def figures(text):
 
 
 def main(argv):
-    place = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    path = place / "run.log" if place.is_dir() else place
-    try:
-        numbers, words = figures(path.read_text(errors="replace"))
-    except (OSError, LogError) as error:
-        print(f"voted_row_post: {path}: {error}", file=sys.stderr)
-        return 1
-    for name, bits in words.items():
-        print(f"row 0 {name}: {bits:04X}")
-    for name, number in numbers.items():
-        print(f"{name} = {number:.6g}")
-    return 0
+    return post_main(argv, "voted_row_post", figures,
+                     lambda words: (f"row 0 {name}: {bits:04X}" for name, bits in words.items()))
 
 
 if __name__ == "__main__":
