@@ -224,6 +224,14 @@ times are given below.
      - 407.75 us
      - 570.95 us
 
+A voted fingerprint at N = 7 and k = 15 takes 21.9 nJ at tt (112
+power-ups of 0.070 nJ in the core and 0.126 nJ in the sequencer), against
+0.359 nJ for one unvoted evaluation (section 6.1). After DONE the core is
+back in OFF and only the sequencer's clock gates take the clock: with EN
+high and CLK running the macro draws 754 nA at ff_hot, 1 us after DONE.
+With EN low and CLK stopped it draws the power-down current, 87 nA at
+ff_hot.
+
 The host enrolls with N = 7 and keeps DOUT and DMASK, and can read later
 with N = 5 and compare the unmasked bits only. The model of the voted and
 masked HD is not built yet (section 8).
@@ -263,8 +271,9 @@ The rows below are the transistor-level, logic and flow rows. Each gives its
 limit, its worst value and where it was, and its source. Transistor rows
 simulate Magic's extraction of the drawn array (capacitance only) with the
 schematics of the other blocks. Every figure comes from CI's run on a clean
-clone of commit 9df6dc4 (``make test``, seeds 1 and 2 where the row has
-samples), whose circuits are the ones described here.
+clone of commit 611fc8f (``make test``, seeds 1 and 2 where the row has
+samples), whose circuits are the ones described here. The rows that name
+the mapped sequencer add its transistor-level run beside the whole circuit's.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +284,7 @@ samples), whose circuits are the ones described here.
      - Source
    * - ones_fraction
      - at least 35, at most 65 %
-     - 51.17 % (tt sample 2)
+     - 48.44 % (sf_cold sample 1)
      - transistors, extracted array
    * - keep_typical
      - at least 85 %
@@ -283,16 +292,16 @@ samples), whose circuits are the ones described here.
      - transistors, extracted array
    * - readout_time
      - at most 8 us
-     - 7.075 us (ff_hot sample 1)
+     - 7.375 us (ff_hot sample 1)
      - transistors, extracted array
    * - powerdown_current
      - at most 500 nA
-     - 39.63 nA (ff_hot)
-     - transistors, extracted array
+     - 87.07 nA (ff_hot)
+     - transistors, extracted array, mapped sequencer
    * - energy
      - at most 5 nJ
-     - 0.3209 nJ (tt sample 1)
-     - transistors, extracted array
+     - 0.359 nJ (tt sample 1)
+     - transistors, extracted array, mapped sequencer
    * - ramp_time_slowest
      - at least 3.2, at most 4.8 us
      - 3.504 us (sf_cold sample 1)
@@ -323,11 +332,11 @@ samples), whose circuits are the ones described here.
      - RTL, Icarus
    * - flow_setup_slack
      - at least 0 ns
-     - 37.68 ns (tt)
+     - 36.3 ns (tt)
      - stock OpenROAD flow
    * - flow_hold_slack
      - at least 0 ns
-     - 0.156 ns (tt)
+     - 0.1574 ns (tt)
      - stock OpenROAD flow
    * - flow_violations
      - at most 0
@@ -339,15 +348,15 @@ samples), whose circuits are the ones described here.
      - transistors, extracted array
    * - vvdd_above_vss
      - at least 0 mV
-     - 80.55 mV (ff_hot sample 1)
+     - 80.56 mV (ff_hot sample 1)
      - transistors, extracted array
    * - vvdd_held_in_arm
      - at least 0 mV
-     - 97.09 mV (fs_hot sample 2)
+     - 96.89 mV (fs_hot sample 1)
      - transistors, extracted array
    * - vvdd_below_vdd
      - at least 0 mV
-     - 82.46 mV (fs_hot sample 1)
+     - 81.95 mV (fs_hot sample 1)
      - transistors, extracted array
    * - ramp_time_fastest_typical
      - at least 0.2, at most 0.3 us
@@ -391,15 +400,15 @@ samples), whose circuits are the ones described here.
      - transistors, extracted array
    * - abort_vvdd_back
      - at most 100 ns
-     - 39.23 ns (ss_cold sample 1)
+     - 38.71 ns (ss_cold sample 1)
      - transistors, extracted array
    * - abort_above_vss
      - at least 0 mV
-     - 99.98 mV (fs_hot sample 2)
+     - 99.98 mV (fs_hot sample 1)
      - transistors, extracted array
    * - abort_below_vdd
      - at least 0 mV
-     - 714.7 mV (sf_cold sample 1)
+     - 720.1 mV (sf_cold sample 1)
      - transistors, extracted array
    * - core_powerdown_current
      - at most 300 nA
@@ -407,8 +416,24 @@ samples), whose circuits are the ones described here.
      - transistors, extracted array
    * - off_entry_peak_current
      - at most 2 mA
-     - 1.133 mA (tt sample 1)
+     - 1.134 mA (tt sample 1)
      - transistors, extracted array
+   * - idle_current_after_done
+     - at most 1000 nA
+     - 754.4 nA (ff_hot)
+     - transistors, extracted array, mapped sequencer
+   * - voted_row
+     - at least 16
+     - 16 bits (tt sample 1)
+     - transistors, extracted array
+   * - purge_residual
+     - at most 0.1 mV
+     - 0.01037 mV (sf_cold)
+     - transistors, extracted array
+   * - voted_fingerprint_energy
+     - at most 35 nJ
+     - 21.91 nJ (tt)
+     - transistors, extracted array, mapped sequencer
 
 6.2 Model rows
 --------------
@@ -452,8 +477,8 @@ the offsets' spread 34.2 to 34.7 mV rms. The HD rows come from ``signoff
 sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
 --samples 2`` and the agreement from ``signoff sim signoff/isaprint.toml
 agreement --corner tt --samples 2``, on the tree that brought this
-datasheet. CI's run on a clean clone of commit 9df6dc4 read 1.60 to
-2.26 % with the same codes, its conduction time starting at 8.5 % of VDD in
+datasheet, and CI's run on a clean clone of commit 611fc8f read the same
+range. CI's run on commit 9df6dc4 read 1.60 to 2.26 % with the same codes, its conduction time starting at 8.5 % of VDD in
 place of 10 % (design failures list). The model's flip probability agrees with seeded transient-noise
 power-ups of one cell, 300 a case at 1 and 2 sigma past its flip point, at
 k = 0 and k = 15 (``make noise-check``, tt, seed 1: 0.140, 0.030, 0.157 and

@@ -323,8 +323,8 @@ project's own beside the review's. The commands are those of README section
        VVDD low), so in ARM it acts as before and at OFF entry it follows
        once the header is off. SG is also a header output: the row
        decoder's purge waits for it and reaches the rows in four groups
-       about 2.8 ns apart, and OFF is held 23 cycles so that the purge
-       lasts at least 1 us. The row decoder has that port beside those of
+       about 2.8 ns apart, and OFF was held 23 cycles so that the purge
+       lasted at least 1 us (8 cycles since finding G1, section 6). The row decoder has that port beside those of
        the architecture's block list.
      - Row off_entry_peak_current (energy bench, tt, at most 2 mA):
        review 11.0 mA; with the two-step clamp alone 7.54 and 7.72 mA,
@@ -444,8 +444,8 @@ come from the README's CI run; the rest name their command.
        the last word lines 70 to 138 ns. The evaluate deck raises EN with
        the reset's release. TRIM and VOTES are taken on the first exit from
        OFF after EN rises.
-     - readout_time (evaluate, EN with the reset's release). The logic
-       bench holds 148 cycles from a wake-up, 142 after EN low for 100 ns
+     - readout_time (evaluate, EN with the reset's release): 7.375 us at
+       every corner. The logic bench holds 148 cycles from a wake-up, 142 after EN low for 100 ns
        from DONE and 146 after an abort, against 150. purge_residual.
    * - F1
      - With EN high after DONE the core stayed powered (0.78 uA at tt,
@@ -456,8 +456,9 @@ come from the README's CI run; the rest name their command.
        the edge that takes the last row) while DONE and the outputs hold,
        and the main register group's clock gate closes once DONE is out
        and the purge has counted its 8 cycles.
-     - idle_current_after_done (powerdown, ff_hot, gate-level sequencer);
-       the logic bench checks every control after DONE.
+     - idle_current_after_done (powerdown, ff_hot, gate-level sequencer):
+       754 nA, 17 nA of it in the core; the logic bench checks every control
+       after DONE.
    * - E1
      - 69 vote flops on the free-running clock would about double the
        sequencer's energy, which is almost all clock.
@@ -466,7 +467,8 @@ come from the README's CI run; the rest name their command.
        after DONE; the trim register, clocked on the first exit from OFF
        only; the vote counters, on the read edges of a voted run; DOUT,
        DMASK and ROW, when a row's result is taken.
-     - energy and voted_fingerprint_energy; the README gives the
+     - energy (0.359 nJ, 0.518 nJ with the gates taken out) and
+       voted_fingerprint_energy (21.9 nJ); the README gives the
        sequencer's flops, area and energy before and after.
    * - E3
      - A trim register loaded on every exit from OFF takes a moved TRIM in
@@ -487,7 +489,8 @@ come from the README's CI run; the rest name their command.
        disagreement of the power-ups' own cell states. purge_residual
        measures the nodes after the shortest OFF with the array preloaded
        with the complement of its power-up. The step check runs at k = 0.
-     - voted_row, purge_residual; ``python3 tools/step_check.py --code 0``
+     - voted_row (16 bits in both seeds), purge_residual (at most
+       0.0104 mV); ``python3 tools/step_check.py --code 0``
        (README, step check): at k = 0 the power-up settles at 0.25 ns, where
        0.125 ns changes no cell at any corner.
    * - E6
@@ -508,6 +511,7 @@ come from the README's CI run; the rest name their command.
 Finding E2 (CI time and memory) is answered by the runs' layout: voted_row
 at tt, purge_residual on one seed a corner, the gate-level runs taking turns
 (bench/gate_level.py), and the energy benches' sequencer at k = 0 with the
-RAMP cycles of k = 15 added; the README measures CI. E5 and G3 belong to the
+RAMP cycles of k = 15 added. CI's run on a clean clone of commit 611fc8f
+took 52.6 minutes and peaked at 19.57 GB (README). E5 and G3 belong to the
 header's layout and its preset loop, which are not built yet and are listed
 in signoff/pending.

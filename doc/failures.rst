@@ -447,4 +447,25 @@ except where an entry names them. The later entries name theirs.
        AND gate on the host's supply, as the sense latches hold D once the
        read is over. A first version stopped them with the PULSE source's
        count of pulses, which left one stand-in at 0.75 V after its last
-       pulse (tt, seed 1) and 253 nA in the energy bench's leakage window.
+       pulse (tt, seed 1) and 253 nA in the energy bench's leakage window. The
+       power-down bench then read 91.5 nA (ff_hot, seed 1, the hand runner)
+       and 87.1 nA in CI's run named in the README.
+   * - The energy bench's sequencer leakage read -114 nA (tt, seed 1): the
+       supply took charge back in its window, 150 ns after EN fell.
+     - The window opened 50 ns after the stand-in sense outputs fell at
+       1.8 us, the sequencer's last input change, while its nodes were still
+       settling and gave charge back to the supply.
+     - The leakage window opens 300 ns after EN falls. CI's run named in
+       the README read 9.5 and 13.2 nA (seeds 1 and 2).
+   * - CI's run of commit c630e2f took 59.4 minutes (3,561 s) in the CI of
+       another machine, 39 s inside the budget. On this machine the tree at
+       2b08513, which differs from it in the energy bench's leakage window
+       and the purge bench's runner, took 54.7 minutes.
+     - The mapped sequencer's runs take turns: the power-down run starts
+       after the 30 runs of the evaluate, stability and model rows and
+       holds its turn alone for 19 minutes, and the energy benches' three
+       sequencer runs follow it for 7 to 8 minutes. The planted faults and
+       signoff/puf_array.toml (2.2 minutes) then ran one after the other.
+     - ``make test`` runs pytest and the block configurations beside the
+       macro's sign-off, on the eighth core, one run at a time (1.5 GB).
+       CI's run of 611fc8f took 52.6 minutes here (README).

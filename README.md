@@ -96,7 +96,7 @@ The datasheet (doc/datasheet.rst) gives the macro's characteristics with
 their sources and runs, its operation and trim, and its curves.
 
 The rows below come from CI's run, `HOME=$(mktemp -d) bash .ci/run` in a
-clean clone of commit 9df6dc4: every bench on Magic's extraction of the drawn
+clean clone of commit 611fc8f: every bench on Magic's extraction of the drawn
 array (capacitance only) and the schematics of the other blocks, at the five
 locked corners, seeds 1 and 2 where the row has samples. Each line is
 signoff's own text: the worst value, where it was, and the range over every
@@ -104,27 +104,27 @@ run. Figures of earlier designs are removed from this README.
 
 | Row | Verdict | Worst value, limit and where; range over every run |
 |---|---|---|
-| ones_fraction | met | 51.1719 % (at least 35, at most 65) at tt sample 2; 10 values from 48.828 to 51.172 |
+| ones_fraction | met | 48.4375 % (at least 35, at most 65) at sf_cold sample 1; 10 values from 48.438 to 50.781 |
 | keep_typical | met | 94.9219 % (at least 85) at fs_hot sample 1; 10 values from 94.922 to 100 |
-| hd_after_trim | met (later run) | 2.24631 % (at most 5) at ff_hot sample 1; 10 values from 1.5777 to 2.2463; `signoff sim` run named in the cell model's section below, after the conduction time's fix |
-| readout_time | met | 7.07529 us (at most 8) at ff_hot sample 1; 10 values from 7.0751 to 7.0753 |
-| powerdown_current | met | 39.6291 nA (at most 500) at ff_hot |
-| energy | met | 0.320921 nJ (at most 5) at tt sample 1; 2 values from 0.31386 to 0.32092 |
+| hd_after_trim | met | 2.24631 % (at most 5) at ff_hot sample 1; 10 values from 1.5777 to 2.2463 |
+| readout_time | met | 7.37517 us (at most 8) at ff_hot sample 1; 10 values from 7.3751 to 7.3752 |
+| powerdown_current | met | 87.0654 nA (at most 500) at ff_hot |
+| energy | met | 0.358996 nJ (at most 5) at tt sample 1; 2 values from 0.35829 to 0.359 |
 | model_agreement | met | 98.8281 % (at least 95) at tt sample 1; 2 values from 98.828 to 99.219 |
-| ramp_time_slowest | met | 3.50388 us (at least 3.2, at most 4.8) at sf_cold sample 1; 10 values from 3.5039 to 4.4499 |
+| ramp_time_slowest | met | 3.50388 us (at least 3.2, at most 4.8) at sf_cold sample 1; 10 values from 3.5039 to 4.45 |
 | ramp_time_fastest | met | 0.2278 us (at least 0.2, at most 0.3) at sf_cold sample 1; 10 values from 0.2278 to 0.27209 |
 | function_typical | met | 256 bits (at least 256) at tt sample 1; 2 values from 256 to 256 |
 | function_every_corner | met | 256 bits (at least 256) at tt sample 1; 10 values from 256 to 256 |
 | ramp_loop_stability | met | 95.4485 deg (at least 45) at tt; 5 values from 95.448 to 101.56 |
 | logic_bench | met | 0 (at most 0) at tt |
 | logic_reset | met | 0 (at most 0) at tt |
-| flow_setup_slack | met | 37.6796 ns (at least 0) at tt |
-| flow_hold_slack | met | 0.156 ns (at least 0) at tt |
+| flow_setup_slack | met | 36.2966 ns (at least 0) at tt |
+| flow_hold_slack | met | 0.1574 ns (at least 0) at tt |
 | flow_violations | met | 0 (at most 0) at tt |
-| vvdd_at_fullon | met | 96.035 % (at least 70) at fs_hot sample 2; 10 values from 96.035 to 99.978 |
-| vvdd_above_vss | met | 80.5469 mV (at least 0) at ff_hot sample 1; 10 values from 80.547 to 88.743 |
-| vvdd_held_in_arm | met | 97.0945 mV (at least 0) at fs_hot sample 2; 10 values from 97.094 to 98.404 |
-| vvdd_below_vdd | met | 82.4583 mV (at least 0) at fs_hot sample 1; 10 values from 82.458 to 95.108 |
+| vvdd_at_fullon | met | 96.028 % (at least 70) at fs_hot sample 2; 10 values from 96.028 to 99.985 |
+| vvdd_above_vss | met | 80.5646 mV (at least 0) at ff_hot sample 1; 10 values from 80.565 to 88.751 |
+| vvdd_held_in_arm | met | 96.8928 mV (at least 0) at fs_hot sample 1; 10 values from 96.893 to 98.446 |
+| vvdd_below_vdd | met | 81.9452 mV (at least 0) at fs_hot sample 1; 10 values from 81.945 to 95.12 |
 | ramp_time_fastest_typical | met | 0.236116 us (at least 0.2, at most 0.3) at tt sample 1; 2 values from 0.23612 to 0.24183 |
 | split_slope_fastest | met | 0.809763 (at least 0.67, at most 1.5) at fs_hot sample 2; 10 values from 0.80976 to 1.0315 |
 | split_slope_slowest | met | 0.964253 (at least 0.67, at most 1.5) at ss_cold sample 2; 10 values from 0.96425 to 1.0784 |
@@ -135,31 +135,42 @@ run. Figures of earlier designs are removed from this README.
 | ramp_time_middle | met | 0.497707 (at least 0.45, at most 0.55) at ss_cold sample 2; 10 values from 0.49771 to 0.50064 |
 | fullon_above_vss | met | 1597.21 mV (at least 0) at sf_cold sample 2; 10 values from 1597.2 to 1992.2 |
 | fullon_below_vdd | met | 98.1533 mV (at least 0) at ss_cold sample 1; 10 values from 98.153 to 100.08 |
-| abort_vvdd_back | met | 39.2294 ns (at most 100) at ss_cold sample 1; 10 values from 21.64 to 39.229 |
-| abort_above_vss | met | 99.9841 mV (at least 0) at fs_hot sample 2; 10 values from 99.984 to 100.01 |
-| abort_below_vdd | met | 714.749 mV (at least 0) at sf_cold sample 1; 10 values from 714.75 to 1085.3 |
+| abort_vvdd_back | met | 38.7132 ns (at most 100) at ss_cold sample 1; 10 values from 21.679 to 38.713 |
+| abort_above_vss | met | 99.9829 mV (at least 0) at fs_hot sample 1; 10 values from 99.983 to 100.01 |
+| abort_below_vdd | met | 720.12 mV (at least 0) at sf_cold sample 1; 10 values from 720.12 to 1085.1 |
 | core_powerdown_current | met | 10.1692 nA (at most 300) at ff_hot |
-| off_entry_peak_current | met | 1.1329 mA (at most 2) at tt sample 1; 2 values from 1.114 to 1.1329 |
+| off_entry_peak_current | met | 1.13375 mA (at most 2) at tt sample 1; 2 values from 1.1094 to 1.1338 |
+| idle_current_after_done | met | 754.425 nA (at most 1000) at ff_hot |
+| voted_row | met | 16 bits (at least 16) at tt sample 1; 2 values from 16 to 16 |
+| purge_residual | met | 0.010371 mV (at most 0.1) at sf_cold; 5 values from 0.0027873 to 0.010371 |
+| voted_fingerprint_energy | met | 21.9106 nJ (at most 35) at tt |
 
-That run ended SIGNOFF PASS for isaprint, 36 of 36 spec items met, among
+That run ended SIGNOFF PASS for isaprint, 40 of 40 spec items met, among
 them the project's rows, and SIGNOFF PASS for puf_array. The stretch row
 hd_after_trim_stretch (at most 2 %, model) was printed as missed at ff_hot
-and ss_cold, seed 1, and gates nothing. The hd_after_trim line above comes
-from the model bench's later run named in the cell model's section. The loop deck read 95.5 deg at tt,
+and ss_cold, seed 1, and gates nothing. The loop deck read 95.4 deg at tt,
 96.3 at ss_cold, 98.4 at ff_hot, 101.6 at sf_cold and 95.6 at fs_hot, with
 every cell held latched at DC (cell r00c00, which the deck prints, at VVDD
 at every corner; design failures list). The logic and flow rows run at one
 corner: the sequencer's testbench checks every output after every edge over
-its directed cases and 400 seeded random evaluations, and the stock OpenROAD
-flow (sky130hd, slow and fast Liberty, 5 % derate) places and routes the
-sequencer. All four planted faults of isaprint were caught (logic 48975
-failures; core power-down 1187.51 nA; IRAMP open, ramp time 0.033 us; a long
-gate in the drawn cell, model agreement 67.6 and 69.1 %), and the layout
-fault of puf_array. signoff/puf_array.toml is in the same run (see below).
-The power-down figure comes from the transistor models at 85 C, as the row
-says; the kit's Liberty at ff_100C_1v95 puts the sequencer's cells alone
-near 1.2 uA (design review of the plan, finding R13), a figure of the plan
-that was not run here.
+its directed cases, its voted cases and 400 seeded random evaluations, and
+the stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate) places
+and routes the sequencer. All five planted faults of isaprint were caught
+(the RAMP wait one cycle long, 2,513,107 failures in the logic bench; the
+majority taken at a count of N / 2, 495,362; core power-down 1187.51 nA;
+IRAMP open, ramp time 0.033 us; a long gate in the drawn cell, model
+agreement 67.6 and 69.1 %), and the layout fault of puf_array.
+signoff/puf_array.toml is in the same run (see below). The power-down
+figure comes from the transistor models at 85 C, as the row says; the kit's
+Liberty at ff_100C_1v95 puts the sequencer's cells alone near 1.2 uA
+(design review of the plan, finding R13), a figure of the plan that was not
+run here.
+
+readout_time is measured from the worst start: the evaluate deck raises EN
+with the reset's release, as at a wake-up, and reads out in 7.375 us at
+k = 15 at every corner. The logic bench counts 148 cycles from a wake-up,
+142 from EN raised 100 ns after EN fell at DONE and 146 after an abort,
+against the 150 cycles of 7.5 us.
 
 The drawn array (doc/puf_array_layout.png, made by layout/puf_array_png.py)
 is 138.9 um by 67.1 um with its ring of dummy cells, 9,326 um2 as signoff
@@ -168,7 +179,7 @@ drawn`), or 7.63 um by 3.64 um a cell, whose pull-downs are 2.1 um wide. The
 test chip of the power-up control thesis (Power-up control techniques for
 reproducible SRAM PUFs, section 4.1) gives 17,181 um2 for its 256-bit array
 with readout and power gates in 180 nm, of which the power control takes
-2,158 um2. In CI's run named above, `signoff run -j 7 signoff/puf_array.toml`
+2,158 um2. In CI's run named above, `signoff run -j 1 signoff/puf_array.toml`
 ended SIGNOFF PASS: no DRC error in KLayout or Magic, LVS matched (1,536
 devices, 50 ports), extraction (1,737 fF of wiring), its ones-fraction row
 49.6 to 51.2 % at tt, ss_cold and ff_hot (seeds 1 and 2), and the
@@ -370,7 +381,8 @@ The review's figures at tt were 99.2 % (one cell on the array's own VVDD),
 The cell model's rows come from `signoff sim signoff/isaprint.toml model
 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2` and `signoff sim
 signoff/isaprint.toml agreement --corner tt --samples 2` (seeds 1 and 2) on
-the tree that brought this text. CI's run on 9df6dc4 printed 1.597 to
+the tree that brought this text; CI's run named above printed the same
+range, 1.5777 to 2.2463 %. CI's run on 9df6dc4 printed 1.597 to
 2.2627 % with the same codes: there the conduction time T started where
 VVDD crossed 10 % of the highest point of a ramp waveform that stops at 85 %
 of VDD, 8.5 % of VDD, and from 10 % of VDD HD moves by at most 0.033 points
@@ -456,56 +468,111 @@ project's 2 mA row, against 11.0 mA, then 7.7 mA: with the clamp alone the
 purge raised every word line while the header was still on (design failures
 list).
 
+The vote's rows come from CI's run named above. voted_row runs the
+evaluate deck's circuit at k = 0 with VOTES = 1 through three power-ups of
+row 0 and reads each power-up's cell states from the internal nodes as
+FULLON rises: at tt, seeds 1 and 2, the three power-ups agreed in every
+cell of row 0 (0D7D and BAA2), DOUT equalled their majority and DMASK read
+0000, so 16 bits matched, with VALID at 4.225 us. purge_residual preloads
+the array with the complement of its own power-up and purges it for the 8
+cycles of OFF: the largest Q - QB left was 0.0028 to 0.0104 mV over the
+five corners (seed 1), the strong clamp on 64 to 120 ns and the last word
+lines up 70 to 138 ns after OFF entry. idle_current_after_done reads 754 nA
+at ff_hot with EN high and CLK running 1 us after DONE, 737 nA of it in the
+mapped sequencer, whose clock gates still take every edge; the core, back
+in OFF, draws 17 nA. Before the repair the core alone drew 1.84 uA there
+and the free-running sequencer about 26 uA more (design review, finding
+F1). powerdown_current, taken in the same run 1 us after EN falls, reads
+87 nA against 40 nA before the vote: the mapped sequencer now has 130 flops
+where it had 58, and holds 72 nA of it. voted_fingerprint_energy reads
+21.9 nJ at tt: 112 power-ups at k = 15, each 0.070 nJ in the core and
+0.126 nJ in the gate-level sequencer (1.23 pJ a cycle).
+
+The sequencer with the vote against the one before it (commit efba57d),
+through the same synthesis (flow/synth.ys, build/synth.log) and the flow
+bench's stock flow (CI's run for the vote; `bash flow/run_flow.sh` on a
+copy of the tree at efba57d for the sequencer before it):
+
+| | before the vote | with the vote |
+|---|---|---|
+| cells after synthesis | 237 | 572 |
+| flops | 58 | 130 |
+| clock gates | none | 4 (sky130_fd_sc_hd__dlclkp) |
+| cell area after synthesis | 2,400 um2 | 5,888 um2 |
+| instances after the flow | 397 | 876 |
+| standard-cell area after the flow | 3,585 um2 | 8,155 um2 |
+| core / die area | 5,075 / 6,429 um2 | 12,671 / 14,854 um2 |
+| setup slack, slow / fast | 37.68 / 39.09 ns | 36.30 / 38.54 ns |
+| hold slack, fast / slow | 0.156 / 0.274 ns | 0.157 / 0.331 ns |
+| route violations | 0 | 0 |
+
+The clock gates take 40 % of the sequencer's energy away. The energy bench
+(`python3 bench/energy.py` under tools/run_bench.py's environment, tt, seed
+1) on a copy of the tree with doc/sequencer_without_clock_gates.patch, in
+which every register group takes the free-running clock and each gate's
+condition is its flops' enable (721 cells, 133 flops and 6,685 um2 after
+synthesis; `make gate-logic` passes on its mapped netlist), read 0.400 nJ in
+the sequencer and 0.518 nJ for the evaluation, against 0.241 and 0.359 nJ
+with the gates (CI's run, seed 1; the same figures in the hand runner's
+run). A cycle of the purge took 3.08 against 1.59 pJ, of ARM 3.02 against
+1.58, of RAMP 2.15 against 1.46 and of the read 2.96 against 1.67; the two
+FULLON cycles 1.68 against 2.10. The bench stops the sequencer's clock as EN
+falls, as the power-down bench does, and counts the half cycle between
+DONE's purge count and EN falling as leakage in both. Before the vote an
+evaluation took 0.321 nJ, 0.221 nJ of it in a sequencer of 58 flops (CI's
+run on 9df6dc4, seed 1). With the gates the evaluation takes 0.038 nJ more,
+0.020 nJ of it in the sequencer, whose 72 added flops are clocked only where
+they can change; the purge is also shorter (8 cycles against 23) and the
+core returns to OFF at DONE.
+
 Each bench's time and peak memory, one run on this machine, are given below.
-Times are wall-clock with other runs beside it; memory is the largest
-resident size of one ngspice run (`/usr/bin/time -v`, or `ps` during the
-run where noted). Rows marked "before" were measured on an earlier design
-(schematic array, default solver) and not again.
+Times are wall-clock with other runs beside it; memory is the largest size
+of one ngspice run, as ngspice prints it at its end ("Maximum ngspice
+program size"), or as `/usr/bin/time -v` or `ps` read it where noted.
 
 | Bench      | One run               | Peak memory          | Measured by                                                              |
 |------------|-----------------------|----------------------|--------------------------------------------------------------------------|
-| evaluate   | 6.6 to 11.2 min       | 2.34 GB (`ps`)       | CI's runs on 992ba76 and e522bfc (ngspice's own elapsed time, seven runs at once); memory by `ps` during `python3 tools/run_bench.py bench/evaluate.sp --corner tt --seed 1` |
-| energy     | two simulations side by side: the evaluate deck (6.2 to 7.5 min) and the sequencer alone (10.5 to 13.8 min) | 2.33 and 1.8 GB at once (`ps`) | CI's runs on 992ba76 and e522bfc, one after the other (ngspice's own elapsed time); side by side since, `signoff sim signoff/isaprint.toml energy --corner tt --samples 2 -j 2` (seeds 1 and 2, beside a 5-job noise check): core 6.1 and 6.3 min, sequencer 10.3 and 11.5 min, the bench 10.3 and 11.5 min; 0.314 and 0.321 nJ, OFF-entry peak 1.11 and 1.13 mA |
-| powerdown  | 9.5 to 11.3 min       | 3.80 GB (`ps`)       | CI's runs on 992ba76 and e522bfc (ngspice's own elapsed time), ff_hot; memory by `ps` during `python3 tools/run_bench.py bench/powerdown.sp --corner ff_hot --seed 1` |
-| stability  | three simulations (two at tt), up to 4.0 min for a power-up on the 1 ns step | 1.7 GB (`ps`) | CI's run named above (ngspice's own elapsed time, 0.5 to 4.0 min a simulation); `ps` during `make montecarlo` |
-| ramp       | 1.8 to 2.3 min        | not measured         | CI's run named above (ngspice's own elapsed time)                          |
-| abort      | 1.0 to 1.3 min        | 1.8 GB (`ps`)        | CI's run named above (ngspice's own elapsed time); `ps` during it           |
-| core_leak  | 16 to 21 s            | not measured         | signoff sim at tt                                                         |
-| model      | 1.9 min at tt, 2.7 to 3.3 min elsewhere (with the tt die) | 1.72 GB (`ps`, the ramp deck with the array) | `signoff sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2 -j 5` |
-| agreement  | 3.3 min | 1.72 GB (`ps`) | `signoff sim signoff/isaprint.toml agreement --corner tt --samples 2` |
-| ramp_loop  | 0.8 min (tt), 2.5 min (ss_cold) | 2.2 GB (/usr/bin/time -v, operating point alone) | `signoff sim signoff/isaprint.toml ramp_loop --corner tt --samples 0`, and at ss_cold; one array for both loops, KLU; 0.6 to 2.3 min in CI's run |
-| logic      | 2.5 s                 | not measured         | `signoff sim signoff/isaprint.toml logic --corner tt`                      |
-| flow       | 1.5 to 1.9 min        | 0.67 GB (/usr/bin/time -v) | `signoff sim signoff/isaprint.toml flow --corner tt`; two cores         |
+| evaluate   | 7.0 to 8.7 min (9.1 us from EN with the reset's release) | 2.33 GB | CI's run named above: ngspice's own elapsed time and largest program size, seven runs at once |
+| energy     | two simulations: the evaluate deck at once (7.3 min), and the mapped sequencer alone to 2.1 us in its turn (7.3 and 7.4 min) | 2.31 and 4.03 GB | CI's run named above (ngspice's own figures); the bench took 23.8 and 25.5 min, most of it waiting for the power-down run's turn |
+| powerdown  | two simulations side by side in a turn of their own: the whole circuit with the RTL sequencer (6.4 min) and the mapped sequencer alone to 6.2 us (18.4 min) | 2.31 and 4.03 GB | CI's run named above (ngspice's own figures), ff_hot |
+| voted_energy | two simulations: the voted evaluate circuit at k = 15 (4.4 min), and the mapped sequencer through one power-up at k = 0 in its turn (7.4 min) | 2.31 and 4.03 GB | CI's run named above (ngspice's own figures); 7.8 min for the bench |
+| voted_row  | 5.8 to 6.0 min        | 2.31 GB              | CI's run named above (ngspice's own figures)                              |
+| purge      | two simulations one after the other: the reference power-up (1.1 to 1.5 min) and the purge (1.2 to 2.3 min) | 2.15 GB | CI's run named above (ngspice's own figures); 2.3 to 3.8 min for the bench |
+| stability  | three simulations (two at tt), 2.0 to 2.5 min for a power-up on the 1 ns step | 1.65 GB | CI's run named above (ngspice's own figures) |
+| ramp       | 1.4 to 1.6 min        | 1.63 GB              | CI's run named above (ngspice's own figures)                              |
+| abort      | 0.6 to 0.9 min        | 1.83 GB              | CI's run named above (ngspice's own figures)                              |
+| core_leak  | 0.3 min               | 2.20 GB              | CI's run named above (ngspice's own figures)                              |
+| model      | 1.8 and 1.9 min at tt, 2.8 to 3.4 min elsewhere (with the tt die) | 1.72 GB (`ps`, the ramp deck with the array) | CI's run named above (run folders' file times); memory by `ps` during `signoff sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2 -j 5` |
+| agreement  | 3.0 and 3.2 min       | 1.72 GB (`ps`)       | CI's run named above (run folders' file times); memory by `ps` during `signoff sim signoff/isaprint.toml agreement --corner tt --samples 2` |
+| ramp_loop  | 0.8 to 0.9 min, 3.4 min at ss_cold | 2.2 GB (/usr/bin/time -v, operating point alone) | CI's run named above (run folders' file times); memory from `signoff sim signoff/isaprint.toml ramp_loop --corner tt --samples 0` |
+| logic      | 0.4 min               | not measured         | CI's run named above (run folder's file times)                             |
+| flow       | 2.7 min               | 0.67 GB (/usr/bin/time -v) | CI's run named above (run folder's file times); memory from `signoff sim signoff/isaprint.toml flow --corner tt`; two cores |
+| array_powerup (puf_array) | 1.2 to 1.7 min | 1.51 GB | CI's run named above (ngspice's own figures), one run at a time |
 
-CI's run named above (commit 9df6dc4) took 40.8 minutes on 8 cores, from
-00:04:36 to 00:45:24 by the machine's clock, with nothing else running, and
-`.ci/run` exited with status 0. The sign-off of isaprint's rows took 32.7
-minutes (1,964 s), its four planted faults 5.6 minutes (334 s) and
-signoff/puf_array.toml the rest after them. The memory in use on the
-machine, read every 10 s during it (`free -m`), peaked at 19.1 GB at minute
-22, when the energy bench's four runs, the power-down run and the model and
-agreement runs were under way, against the 18.9 GB that the table's figures
-give for that mix (3.8 + 2 x 4.13 + 4 x 1.72) and within the 20 GB budget:
-every run of `signoff run -j 7` holds one ngspice at a time, and the energy
-bench two. Before the model, CI's runs on 992ba76 and e522bfc took 52.9 and
-57.9 minutes with the energy bench's simulations one after the other and the
-IRAMP fault on the five corners of ramp_time_fastest (10.4 minutes of
-faults). The model and agreement benches add about 45 minutes of runs. To
-keep CI inside 60 minutes, the energy bench runs its two simulations side by
-side, and the IRAMP fault is aimed at ramp_time_fastest_typical, the fastest
-ramp time at tt alone, because a fault's row runs its corners one after the
-other. signoff starts the runs in the order of the rows, so the ten evaluate
-runs (2.34 GB) have ended before the energy runs start. In this run the
-model bench took 1.8 and 2.0 minutes at tt and 2.5 to 3.3 elsewhere, the
-agreement bench 3.8 and 3.9, the energy bench 10.6 and 12.1 (its two
-simulations 6.7 to 12.0), the evaluate bench 5.4 to 7.4 and the power-down
-bench 9.4 (run folders' file times and ngspice's own elapsed time). The
-benches that hold the RTL sequencer take its clock as a digital source
-(bench/sequencer_rtl.inc): as an analog pin, its two edges a cycle set the
-time step of the whole core, and the evaluate deck took 14.3 to 16.9
-minutes. The tree at commit 97c9020 took 87.6 minutes (5,257 s) in the CI of
-another machine, and was not run on this one; CI's run on a clean clone of
-c9131fa took 63.2 minutes here.
+CI's run named above (commit 611fc8f) took 52.6 minutes (3,153 s) on 8
+cores, from 14:00:10 to 14:52:43 by the machine's clock, with nothing else
+running, and `.ci/run` exited with status 0. The sign-off of isaprint's rows
+took 45.9 minutes (2,756 s), its five planted faults 6.4 minutes (384 s);
+pytest and signoff/puf_array.toml ran beside them on the eighth core and had
+ended by minute 8.6 (pytest by minute 1.4). The memory in use on the
+machine, read every 10 s during it (`free -m`), peaked at 19.57 GB at minute
+39.5, within the 20 GB budget. The mapped sequencer's runs set CI's length,
+because they take turns (bench/gate_level.py): signoff starts the runs in
+the order of the rows, so the power-down run starts after the 30 runs of the
+evaluate, stability and model rows, at minute 20.2, and holds its turn alone
+for 18.5 minutes; the energy benches' three sequencer runs (4.03 GB each)
+then share theirs for 7 to 8 minutes, and the faults follow, the longest the
+cell's gate-length fault, whose model_agreement row runs its two samples one
+after the other (6.4 minutes). The memory peaks when those three sequencer
+runs coincide with the voted-energy bench's core and the last purge runs.
+The run before it, on commit 2b08513 with pytest and puf_array after the
+macro's sign-off, took 54.7 minutes (3,279 s) and peaked at 19.6 GB at
+minute 40 with the same figures; commit c630e2f took 59.4 minutes (3,561 s)
+in the CI of another machine. Before the vote, CI's run on 9df6dc4 took 40.8
+minutes and peaked at 19.1 GB. The benches that hold the RTL sequencer take
+its clock as a digital source (bench/sequencer_rtl.inc): as an analog pin,
+its two edges a cycle set the time step of the whole core, and the evaluate
+deck took 14.3 to 16.9 minutes.
 
 ## 3 Sign-off
 
@@ -526,7 +593,7 @@ under $PDK_ROOT are taken from the machine.
 |--------------------|-----------------------------------------------------------------------------|
 | `make`             | builds the d_cosim sequencer, the mapped sequencer netlist and the generated netlists |
 | `make fingerprint` | one evaluation at tt, seed 1: the 16 rows in hex, ramp and readout times    |
-| `make test`        | pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test`        | `signoff run -j 7` on the macro's configuration, with pytest and the block configurations in signoff/ beside it on the eighth core; prints their logs, then signoff/pending |
 | `make layout`      | draws the array into build/gds/puf_array.gds and its picture into doc/       |
 | `make crossings`   | the shortest benches once at the crossings of the ranges, seed 1            |
 | `make montecarlo`  | the array's power-up for seeds 1 to 16 at the five corners, with the inter-die statistics |
