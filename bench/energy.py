@@ -26,6 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from run_bench import inlined_text  # noqa: E402  (the project's own tools folder)
 from gate_level import turn  # noqa: E402
+from sequencer_cycles import ARM_CYCLES, CYCLE, FULLON_CYCLES, PURGE_CYCLES, ROW_CYCLES, ramp_wait  # noqa: E402
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 AFTER = 1e-6
 OFF_ENTRY = 200e-9
@@ -33,14 +34,12 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SAVED = "v(en_pin) v(done) v(fullon) v(xcore.vvdd) v(preb) v(valid)"
 TIMING = "evaluation_timing.inc"
 SEQUENCER_TIMING = "energy_sequencer_timing.inc"
-CYCLE = 50e-9
 # The reset is released at 0.2 us and the purge counter's 8 cycles end on the
 # edge at 0.575 us, so the first ARM starts on the edge at 0.625 us.
 FIRST_ARM = 0.625e-6
-ARM_CYCLES = 4
 LEAD = 10e-9
 EDGE_REACH = 5e-9
-PURGE_CYCLES, FULLON_CYCLES, ROW_CYCLES, ROWS = 8, 2, 3, 16
+ROWS = 16
 READ_ROWS = 2
 # The leakage window opens 300 ns after EN falls: 50 ns after the stand-in
 # sense outputs fell at 1.8 us the sequencer still gave back charge (-114 nA
@@ -54,13 +53,26 @@ class SimulationError(Exception):
     """ngspice failed, or printed no value for a figure that is needed."""
 
 
+def timing_parameters(timing=TIMING, text=None):
+    """Every .param value of a host timing include (or of the text given), in SI units."""
+    text = (ROOT / "bench" / timing).read_text() if text is None else text
+    found = {}
+    for line in text.split("\n"):
+        if line.lower().startswith(".param"):
+            for name, number, unit in re.findall(r"(\w+)=([-+\d.eE]+)([fpnum]?)(?=\s|$)", line):
+                try:
+                    found[name] = float(number) * SCALE.get(unit, 1.0)
+                except ValueError:
+                    raise SimulationError(f"bench/{timing}: {name} is not a number: {number}") from None
+    return found
+
+
 def timing_value(name, timing=TIMING):
     """A time set by .param in the host timing include, in seconds."""
-    text = (ROOT / "bench" / timing).read_text()
-    found = re.search(rf"\b{name}=([\d.]+)([fpnum]?)\b", text)
-    if not found:
+    found = timing_parameters(timing)
+    if name not in found:
         raise SimulationError(f"bench/{timing} sets no {name}")
-    return float(found[1]) * SCALE.get(found[2], 1.0)
+    return found[name]
 
 
 def enable_edges(timing=TIMING):
@@ -75,6 +87,22 @@ def whole_circuit(timing=TIMING):
     kept = [line.replace(TIMING, timing) for line in lines
             if "array_probes.inc" not in line and line.strip().lower() != ".end"]
     return "\n".join(kept + [f".save vdd#branch {SAVED}"])
+
+
+def whole_circuit_until(stop, timing, extra=()):
+    """The whole circuit under the host timing of the given include, its one
+    .tran stopping at stop, with the evaluate deck's own figures left out
+    (they wait for k = 15's DONE), and the extra lines before PD is saved."""
+    lines = whole_circuit(timing).split("\n")
+    if not any(f"bench/{timing}" in line for line in lines):
+        raise SimulationError(f"the evaluate deck does not include bench/{timing}")
+    runs = [index for index, line in enumerate(lines) if line.lower().startswith(".tran")]
+    if len(runs) != 1:
+        raise SimulationError(f"the evaluate deck holds {len(runs)} .tran lines, not one")
+    words = lines[runs[0]].split()
+    lines[runs[0]] = " ".join([*words[:2], f"{stop:.6g}", *words[3:]])
+    kept = [line for line in lines if not line.lower().startswith(".meas")]
+    return "\n".join(kept + [*extra, ".save v(pd)"])
 
 
 def sequencer_alone(stop, timing=TIMING):
@@ -123,11 +151,6 @@ def simulate(folder, name, header, netlist, body, window, measures=()):
     if done.returncode or errors:
         raise SimulationError(f"ngspice failed on {name}: {(errors or ['exit code %d' % done.returncode])[0]}")
     return value(log, "supply_charge"), value(log, "vdd_v"), log
-
-
-def ramp_wait(code):
-    """Cycles from START to FULLON at the code."""
-    return 5 * (code + 1) + 4
 
 
 def ramp_edges(code):

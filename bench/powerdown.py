@@ -17,7 +17,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from energy import AFTER, SimulationError, enable_edges, sequencer_alone, simulate, timing_value, value, whole_circuit
+from energy import (AFTER, SimulationError, enable_edges, sequencer_alone, simulate, timing_value, value,
+                    whole_circuit_until)
 from gate_level import turn
 
 TIMING = "powerdown_timing.inc"
@@ -34,18 +35,8 @@ def windows(off_entry, en_fall):
 
 
 def core_body(stop):
-    """The whole circuit under the power-down timing, until stop, with the
-    evaluate deck's own figures left out (they wait for k = 15's DONE)."""
-    lines = whole_circuit(TIMING).split("\n")
-    kept = []
-    for line in lines:
-        if line.lower().startswith(".meas"):
-            continue
-        if line.lower().startswith(".tran"):
-            words = line.split()
-            line = " ".join([*words[:2], f"{stop:.6g}", *words[3:]])
-        kept.append(line)
-    return "\n".join(kept + [".save v(pd)"])
+    """The whole circuit under the power-down timing, until stop."""
+    return whole_circuit_until(stop, TIMING)
 
 
 def measures(idle):

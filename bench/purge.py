@@ -17,22 +17,21 @@ import sys
 from pathlib import Path
 
 import stability
+from energy import KIT_CELLS
+from sequencer_cycles import ARM_CYCLES, CYCLE, PURGE_CYCLES, ramp_wait
 from array_log import COLUMNS, ROWS, LogError, logic, ones_pct, read_cells, read_value
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from run_bench import inlined  # noqa: E402  (the project's own tools folder)
 
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CYCLE = 50e-9
 CODE = 0
 # EN low just before a clock edge and raised at once gives the shortest OFF:
 # the purge counter's 8 cycles from that edge to the edge that enters ARM.
-PURGE_CYCLES = 8
 T_OFF = 100e-9
 T_ARM = T_OFF + PURGE_CYCLES * CYCLE
-T_START = T_ARM + 4 * CYCLE
-T_FULL = T_START + (5 * (CODE + 1) + 4) * CYCLE
+T_START = T_ARM + ARM_CYCLES * CYCLE
+T_FULL = T_START + ramp_wait(CODE) * CYCLE
 T_STATE = T_FULL + 100e-9
 # The reference keeps the stability deck's 1 ns step. At k = 0 that step
 # still decides some cells (20 at tt against 0.25 ns), which does not matter

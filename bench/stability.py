@@ -23,6 +23,7 @@ from array_log import (COLUMNS, ROWS, LogError, agreeing, logic, ones_pct, read_
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from run_bench import inlined  # noqa: E402  (the project's own tools folder)
+from sequencer_cycles import CYCLE, ramp_wait  # noqa: E402
 
 CODE, MIDDLE = 15, 7
 # The cells that part last at the cold corners are decided by the time step:
@@ -31,7 +32,6 @@ CODE, MIDDLE = 15, 7
 # at k = 7 keeps the print step as its step.
 MAX_STEP = 1e-9
 T_ARM, T_START = 0.5e-6, 0.7e-6
-CYCLE = 50e-9
 PRESET_WINDOW = 30e-9
 
 
@@ -48,7 +48,7 @@ def deck(header, netlist, code=CODE, max_step=None, cells=None, extra=()):
     ngspice for the ramp alone. extra lines go in before the end."""
     cells = code == CODE if cells is None else cells
     max_step = max_step or (MAX_STEP if cells else None)
-    t_full = T_START + (5 * (code + 1) + 4) * CYCLE
+    t_full = T_START + ramp_wait(code) * CYCLE
     t_preset = T_START - 2e-9
     places = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
     lines = [f"* stability power-up at k = {code}", header.rstrip(),

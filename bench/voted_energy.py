@@ -13,24 +13,21 @@ supply charges add up. Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 """
 
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from energy import (SCALE, SimulationError, energy_nj, ramp_wait, sequencer_run, simulate, value,
-                    whole_circuit)
+from energy import (ARM_CYCLES, CYCLE, FIRST_ARM, FULLON_CYCLES, PURGE_CYCLES, ROW_CYCLES, SimulationError,
+                    energy_nj, ramp_wait, sequencer_run, simulate, timing_parameters as host_timing, value,
+                    whole_circuit_until)
 
-ROOT = Path(__file__).resolve().parent.parent
 TIMING = "voted_timing.inc"
 SEQUENCER_TIMING = "voted_sequencer_timing.inc"
 SEQUENCER_CODE = 0
 ROWS = 16
-CYCLE = 50e-9
-OFF_CYCLES, ARM_CYCLES, FULLON_CYCLES, READ_CYCLES = 9, 4, 2, 3
-# The reset is released at 0.2 us, the purge counter counts its 8 cycles on the
-# edges from 0.225 us, and the first ARM starts on the edge at 0.625 us.
-FIRST_ARM = 0.625e-6
+# OFF between votes is one cycle longer than the purge count, because the
+# counter clears on the edge that enters OFF (finding E6).
+OFF_CYCLES, READ_CYCLES = PURGE_CYCLES + 1, ROW_CYCLES
 # The window opens 15 ns before ARM's edge and 10 ns after the clock's falling
 # edge, where neither edge is switching, and it closes at the same phase of the
 # next power-up. Both ends are exact in the 4 digits to which the measures
@@ -41,13 +38,9 @@ VVDD_UP = 0.9
 
 
 def timing_parameters(text=None, timing=TIMING):
-    """The .param values of the host timing include, in SI units."""
-    text = (ROOT / "bench" / timing).read_text() if text is None else text
-    found = {}
-    for line in text.split("\n"):
-        if line.lower().startswith(".param"):
-            for name, number, unit in re.findall(r"(\w+)=([-+\d.eE]+)([fpnum]?)(?=\s|$)", line):
-                found[name] = float(number) * SCALE.get(unit, 1.0)
+    """The .param values of the host timing include, in SI units, with every
+    value this bench needs."""
+    found = host_timing(timing, text)
     missing = [name for name in ("en_rise", "en_fall", "code", "recode", "votes") if name not in found]
     if missing:
         raise SimulationError(f"bench/{timing} sets no {', '.join(missing)}")
@@ -56,7 +49,7 @@ def timing_parameters(text=None, timing=TIMING):
 
 def powerup_cycles(code):
     """Cycles of one voted power-up: the purge in OFF, ARM, the ramp, FULLON and one row's read."""
-    return OFF_CYCLES + ARM_CYCLES + 5 * (code + 1) + 4 + FULLON_CYCLES + READ_CYCLES
+    return OFF_CYCLES + ARM_CYCLES + ramp_wait(code) + FULLON_CYCLES + READ_CYCLES
 
 
 def window(code):
@@ -76,19 +69,10 @@ def window_marks(code):
 
 
 def core_body(code):
-    """The whole circuit under the voted timing, until just after the window."""
-    lines = whole_circuit(TIMING).split("\n")
-    if not any(f"bench/{TIMING}" in line for line in lines):
-        raise SimulationError(f"the evaluate deck does not include bench/{TIMING}")
-    runs = [index for index, line in enumerate(lines) if line.lower().startswith(".tran")]
-    if len(runs) != 1:
-        raise SimulationError(f"the evaluate deck holds {len(runs)} .tran lines, not one")
-    words = lines[runs[0]].split()
-    lines[runs[0]] = " ".join([*words[:2], f"{window(code)[1] + TAIL:.4g}", *words[3:]])
-    # The evaluate deck's own figures wait for DONE, which a voted sequence
-    # reaches only after 112 power-ups, so they are left out.
-    kept = [line for line in lines if not line.lower().startswith(".meas")]
-    return "\n".join(kept + [window_marks(code), ".save v(pd)"])
+    """The whole circuit under the voted timing, until just after the window.
+    The evaluate deck's own figures wait for DONE, which a voted sequence
+    reaches only after 112 power-ups, so they are left out."""
+    return whole_circuit_until(window(code)[1] + TAIL, TIMING, [window_marks(code)])
 
 
 def measures(code, core):

@@ -29,6 +29,13 @@ def test_a_timing_without_the_value_fails(tmp_path, monkeypatch):
         energy.enable_edges()
 
 
+def test_timing_reads_param_lines_only_and_refuses_a_garbled_value():
+    text = "* en_fall=9u in a comment\n.param en_rise=0.2u en_fall=8u pulses=1000\n"
+    assert energy.timing_parameters(text=text) == pytest.approx({"en_rise": 0.2e-6, "en_fall": 8e-6, "pulses": 1000})
+    with pytest.raises(energy.SimulationError, match="en_fall"):
+        energy.timing_parameters(text=".param en_fall=1.2.3u\n")
+
+
 def test_value_reads_the_last_print():
     assert energy.value("supply_charge = -2e-10\nsupply_charge = -3e-10\n", "supply_charge") == pytest.approx(-3e-10)
     with pytest.raises(energy.SimulationError):
