@@ -1,8 +1,8 @@
 # ============================================================================
 # gate_level.py  Turns of the mapped sequencer's transistor-level runs
 # ============================================================================
-"""The simulations that hold the mapped sequencer at transistor level take 4 to
-6.5 GB each. The power-down bench takes its turn alone; the energy benches'
+"""The simulations that hold the mapped sequencer at transistor level take
+about 4 GB each. The power-down bench takes its turn alone; the energy benches'
 sequencer runs share theirs, so a power-down run never overlaps them."""
 
 import fcntl
