@@ -271,7 +271,7 @@ The rows below are the transistor-level, logic and flow rows. Each gives its
 limit, its worst value and where it was, and its source. Transistor rows
 simulate Magic's extraction of the drawn array (capacitance only) with the
 schematics of the other blocks. Every figure comes from CI's run on a clean
-clone of commit 611fc8f (``make test``, seeds 1 and 2 where the row has
+clone of commit 2ad36f3 (``make test``, seeds 1 and 2 where the row has
 samples), whose circuits are the ones described here. The rows that name
 the mapped sequencer add its transistor-level run beside the whole circuit's.
 
@@ -477,7 +477,7 @@ the offsets' spread 34.2 to 34.7 mV rms. The HD rows come from ``signoff
 sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
 --samples 2`` and the agreement from ``signoff sim signoff/isaprint.toml
 agreement --corner tt --samples 2``, on the tree that brought this
-datasheet, and CI's run on a clean clone of commit 611fc8f read the same
+datasheet, and CI's run on a clean clone of commit 2ad36f3 read the same
 range. CI's run on commit 9df6dc4 read 1.60 to 2.26 % with the same codes, its conduction time starting at 8.5 % of VDD in
 place of 10 % (design failures list). The model's flip probability agrees with seeded transient-noise
 power-ups of one cell, 300 a case at 1 and 2 sigma past its flip point, at

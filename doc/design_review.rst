@@ -511,7 +511,8 @@ come from the README's CI run; the rest name their command.
 Finding E2 (CI time and memory) is answered by the runs' layout: voted_row
 at tt, purge_residual on one seed a corner, the gate-level runs taking turns
 (bench/gate_level.py), and the energy benches' sequencer at k = 0 with the
-RAMP cycles of k = 15 added. CI's run on a clean clone of commit 611fc8f
-took 52.6 minutes and peaked at 19.57 GB (README). E5 and G3 belong to the
+RAMP cycles of k = 15 added. CI's runs on clean clones of commits 611fc8f
+and 2ad36f3 took 52.6 and 55.4 minutes and peaked at 19.57 and 18.22 GB
+(README). E5 and G3 belong to the
 header's layout and its preset loop, which are not built yet and are listed
 in signoff/pending.

@@ -468,4 +468,5 @@ except where an entry names them. The later entries name theirs.
        signoff/puf_array.toml (2.2 minutes) then ran one after the other.
      - ``make test`` runs pytest and the block configurations beside the
        macro's sign-off, on the eighth core, one run at a time (1.5 GB).
-       CI's run of 611fc8f took 52.6 minutes here (README).
+       CI's runs of 611fc8f and 2ad36f3 took 52.6 and 55.4 minutes here
+       (README).
