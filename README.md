@@ -96,12 +96,11 @@ The datasheet (doc/datasheet.rst) gives the macro's characteristics with
 their sources and runs, its operation and trim, and its curves.
 
 The rows below come from CI's run, `HOME=$(mktemp -d) bash .ci/run` in a
-clean clone of commit 2ad36f3 beside ../shared: every bench on Magic's
-extraction of the drawn array (capacitance only) and the schematics of the
-other blocks, at the five locked corners, seeds 1 and 2 where the row has
-samples. Each line is signoff's own text: the worst value, where it was, and
-the range over every run. Figures of earlier designs are removed from this
-README.
+clean clone of commit 2ad36f3: every bench on Magic's extraction of the
+drawn array (capacitance only) and the schematics of the other blocks, at
+the five locked corners, seeds 1 and 2 where the row has samples. Each line
+is signoff's own text: the worst value, where it was, and the range over
+every run. Figures of earlier designs are removed from this README.
 
 | Row | Verdict | Worst value, limit and where; range over every run |
 |---|---|---|
@@ -550,38 +549,38 @@ program size"), or as `/usr/bin/time -v` or `ps` read it where noted.
 | flow       | 2.7 min               | 0.67 GB (/usr/bin/time -v) | CI's run on 611fc8f (run folder's file times); memory from `signoff sim signoff/isaprint.toml flow --corner tt`; two cores |
 | array_powerup (puf_array) | 1.2 to 1.7 min | 1.51 GB | CI's run on 611fc8f (ngspice's own figures), one run at a time |
 
-CI's run named above (commit 2ad36f3, cloned into ../ci-clone beside
-../shared, as `rm -rf ../ci-clone && git clone -q . ../ci-clone && cd
-../ci-clone && HOME=$(mktemp -d) bash .ci/run`) took 55.4 minutes (3,324 s)
-on 8 cores, from 15:00:20 to 15:55:44 by the machine's clock, with nothing
-else running, and `.ci/run` exited with status 0. The sign-off of
-isaprint's rows took 48.9 minutes (2,936 s), its five planted faults 6.3
-minutes (376 s); pytest and signoff/puf_array.toml ran beside them on the
-eighth core and had ended by minute 8.7 (pytest by minute 1.2). signoff
-compared the project with ../shared/lock and passed. The memory in use on
-the machine, read every 10 s during it (`free -m`), peaked at 18.22 GB at
-minute 25, within the 20 GB budget. CI's run on a clean clone of 611fc8f,
-whose decks are the same, took 52.6 minutes (3,153 s) and peaked at 19.57
-GB at minute 39.5, with the same figures; the bench table gives its runs.
-The mapped sequencer's runs set CI's length, because they take turns
+CI's run named above (commit 2ad36f3, cloned beside the project's folder, as
+`rm -rf ../ci-clone && git clone -q . ../ci-clone && cd ../ci-clone &&
+HOME=$(mktemp -d) bash .ci/run`) took 55.4 minutes (3,324 s) on 8 cores,
+from 15:00:20 to 15:55:44 by the machine's clock, with nothing else running,
+and `.ci/run` exited with status 0. The sign-off of isaprint's rows took
+48.9 minutes (2,936 s), its five planted faults 6.3 minutes (376 s); pytest
+and signoff/puf_array.toml ran beside them on the eighth core and had ended
+by minute 8.7 (pytest by minute 1.2). signoff's lock check compared the
+project with the locked specification and passed. The memory in use on the
+machine, read every 10 s during it (`free -m`), peaked at 18.22 GB at minute
+25, within the 20 GB budget. CI's run on a clean clone of 611fc8f, whose
+decks are the same, took 52.6 minutes (3,153 s) and peaked at 19.57 GB at
+minute 39.5, with the same figures; the bench table gives its runs. The
+mapped sequencer's runs set CI's length, because they take turns
 (bench/gate_level.py): signoff starts the runs in the order of the rows, so
 the power-down run starts after the 30 runs of the evaluate, stability and
 model rows, at minute 20.7 (20.2 in the run on 611fc8f), and holds its turn
 alone for 20.2 minutes (18.5); the energy benches' three sequencer runs
 (4.03 GB each) then share theirs for 7.5 to 8.2 minutes, and the faults
 follow, the longest the cell's gate-length fault, whose model_agreement row
-runs its two samples one after the other (6.3 minutes). The memory peaked
-at 19.57 GB where those three sequencer runs coincided with the
-voted-energy bench's core and the last purge runs. The run on commit
-2b08513, with pytest and puf_array after the macro's sign-off, took 54.7
-minutes (3,279 s) and peaked at 19.6 GB at minute 40 with the same figures;
-commit c630e2f took 59.4 minutes (3,561 s) in the CI of another machine, so
-the margin to 60 minutes is 4.6 to 7.4 minutes here and may be less there.
-Before the vote, CI's run on 9df6dc4 took 40.8 minutes and peaked at 19.1
-GB. The benches that hold the RTL sequencer take its clock as a digital
-source (bench/sequencer_rtl.inc): as an analog pin, its two edges a cycle
-set the time step of the whole core, and the evaluate deck took 14.3 to
-16.9 minutes.
+runs its two samples one after the other (6.3 minutes). The memory peaked at
+19.57 GB where those three sequencer runs coincided with the voted-energy
+bench's core and the last purge runs. The run on commit 2b08513, with pytest
+and puf_array after the macro's sign-off, took 54.7 minutes (3,279 s) and
+peaked at 19.6 GB at minute 40 with the same figures; commit c630e2f took
+59.4 minutes (3,561 s) in the CI of another machine, so the margin to 60
+minutes is 4.6 to 7.4 minutes here and may be less there. Before the vote,
+CI's run on 9df6dc4 took 40.8 minutes and peaked at 19.1 GB. The benches
+that hold the RTL sequencer take its clock as a digital source
+(bench/sequencer_rtl.inc): as an analog pin, its two edges a cycle set the
+time step of the whole core, and the evaluate deck took 14.3 to 16.9
+minutes.
 
 ## 3 Sign-off
 
