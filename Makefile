@@ -126,7 +126,7 @@ noise-check: all deps extract
 	$(PYTHON) tools/noise_check.py --jobs 4
 
 # From the outputs of make model-sweep and of signoff's run of the model
-# rows (build/signoff/isaprint, or --values for another run's table)
+# rows (build/signoff/isaprint, or --values and --runs for another run's)
 datasheet-plots: deps
 	$(PYTHON) tools/datasheet_plots.py
 
@@ -136,8 +136,10 @@ datasheet-plots: deps
 # simulations each (README, bench table). pytest and the block
 # configurations (one run at a time, 1.5 GB) share the eighth core and end
 # within the first ten minutes; their logs are printed after the macro's.
+# The store of shared simulations (model/reuse.py) starts empty, so that every
+# deck of a sign-off is simulated within it.
 test: all deps extract
-	@status=0; \
+	@rm -rf build/simulations; status=0; \
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	( failed=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml|signoff/isaprint.toml) continue;; esac; \

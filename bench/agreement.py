@@ -3,7 +3,8 @@
 # agreement.py  Model's power-up values against the transistor array
 # ============================================================================
 """The array powers up at k = 15 in the stability bench's deck, on its 1 ns
-step, which also writes VVDD and every device's drawn shift. The model takes
+step, which also writes VVDD and every device's drawn shift (the stability
+bench's own power-up at the corner, the same deck). The model takes
 one cell's weights on that VVDD and predicts each cell from the sign of its
 offset. match_pct is the share of cells whose prediction is their power-up
 state.
@@ -19,10 +20,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from array_log import LogError, ones_pct  # noqa: E402
 import stability  # noqa: E402
-from model.devices import MapError, array_map, kinds  # noqa: E402
-from model.draws import echo_lines, read_shifts  # noqa: E402
+from model.devices import MapError, array_map  # noqa: E402
+from model.draws import read_shifts  # noqa: E402
 from model.offsets import agreement_pct, offsets  # noqa: E402
-from model.sensitivities import QUIT, read_waveform, sensitivities  # noqa: E402
+from model.sensitivities import read_waveform, sensitivities  # noqa: E402
 
 
 def main():
@@ -32,9 +33,8 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         cells, _ = array_map(netlist)
         names = sorted(cells.values())
-        after = [".save v(vvdd)", ".control", "run", "wrdata vvdd.txt v(vvdd)",
-                 *echo_lines(names, kinds(netlist)), QUIT, ".endc"]
-        log = stability.simulate(folder, "power_up", stability.deck(header, netlist, extra=after))
+        log = stability.simulate(folder, "power_up",
+                                 stability.deck(header, netlist, extra=stability.after_power_up(netlist)))
         states = stability.states(log)
         drawn = read_shifts(log, names)
         shifts = {key: drawn[name] for key, name in cells.items()}

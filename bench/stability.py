@@ -8,12 +8,11 @@ and print the share of cells that keep their tt value (keep_pct).
 The corner run also gives the slope of VVDD where the cells part against the
 ramp's own slope and the preset of VG at the end of ARM, and a third run at k = 7
 gives T_7 / T_15. The corner runs use $SIGNOFF_HEADER; the tt reference is
-simulated here with the kit's tt mismatch section and the same seed. All read
+simulated here with the tt models, mismatch on, and the same seed. All read
 $SIGNOFF_NETLIST.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,7 +21,12 @@ from array_log import (COLUMNS, ROWS, LogError, agreeing, logic, ones_pct, read_
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from run_bench import inlined  # noqa: E402  (the project's own tools folder)
+sys.path.insert(0, str(ROOT))
+from model import reuse  # noqa: E402
+from model.devices import MapError, array_map, kinds  # noqa: E402
+from model.draws import echo_lines  # noqa: E402
+from model.sensitivities import QUIT  # noqa: E402
+from run_bench import header as kit_header, inlined  # noqa: E402  (the project's own tools folder)
 from sequencer_cycles import CYCLE, ramp_wait  # noqa: E402
 
 CODE, MIDDLE = 15, 7
@@ -36,9 +40,8 @@ PRESET_WINDOW = 30e-9
 
 
 def reference_header(seed):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    return (f".lib {pdk}/libs.tech/combined/sky130.lib.spice tt_mm\n"
-            f".option seed={seed}\n.temp 27\n.param vdd=1.8\n")
+    """The tt die of the same seed, in sign-off's own header form."""
+    return "\n".join(kit_header("tt", seed)) + "\n"
 
 
 def deck(header, netlist, code=CODE, max_step=None, cells=None, extra=()):
@@ -82,15 +85,11 @@ def deck(header, netlist, code=CODE, max_step=None, cells=None, extra=()):
 
 def simulate(folder, name, text):
     """The run's log, after checking that ngspice ran clean."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, ROOT=str(ROOT)))
-    log = done.stdout + done.stderr
+    code, log = reuse.simulate(folder, name, text, dict(os.environ, ROOT=str(ROOT)))
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.split("\n") if line.lstrip().lower().startswith("error")]
-    if done.returncode or errors:
-        raise LogError(f"ngspice failed on {name}: {(errors or ['exit code %d' % done.returncode])[0]}")
+    if code or errors:
+        raise LogError(f"ngspice failed on {name}: {(errors or ['exit code %d' % code])[0]}")
     return log
 
 
@@ -100,6 +99,16 @@ def states(log):
 
 def ramp_us(log):
     return (read_value(log, "t_vvdd90") - read_value(log, "t_vvdd10")) / 0.8 * 1e6
+
+
+def after_power_up(netlist):
+    """Lines that write VVDD and echo every array device's drawn shift once
+    the power-up has run. The agreement bench needs them, and the power-ups
+    at CODE carry them too, so that both benches simulate the same deck and
+    the second takes the first's run (model/reuse.py)."""
+    cells, _ = array_map(netlist)
+    return [".save v(vvdd)", ".control", "run", "wrdata vvdd.txt v(vvdd)",
+            *echo_lines(sorted(cells.values()), kinds(netlist)), QUIT, ".endc"]
 
 
 def figures(corner, typical, middle):
@@ -127,14 +136,15 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        corner = simulate(folder, "corner", deck(header, netlist))
+        after = after_power_up(netlist)
+        corner = simulate(folder, "corner", deck(header, netlist, extra=after))
         middle = simulate(folder, "middle", deck(header, netlist, MIDDLE))
         # At tt the corner run is the typical run, same models, supply,
         # temperature and seed, so it is not simulated twice.
         typical = corner if os.environ.get("SIGNOFF_CORNER") == "tt" else \
-            simulate(folder, "typical", deck(reference_header(seed), netlist))
+            simulate(folder, "typical", deck(reference_header(seed), netlist, extra=after))
         numbers = figures(corner, typical, middle)
-    except (KeyError, OSError, ValueError, LogError) as error:
+    except (KeyError, OSError, ValueError, LogError, MapError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
     for name, number in numbers.items():

@@ -470,3 +470,24 @@ except where an entry names them. The later entries name theirs.
        macro's sign-off, on the eighth core, one run at a time (1.5 GB).
        CI's runs of 611fc8f and 2ad36f3 took 52.6 and 55.4 minutes here
        (README).
+   * - The model bench under the hand runner read HD after trim 1.825 %
+       at tt, seed 2, where sign-off's run read 1.836 %, and one-cell
+       figures differed by up to 0.4 mV.
+     - tools/run_bench.py called the kit's ``.lib`` sections (``tt_mm`` and
+       the like, with a cap file added at two corners), where sign-off
+       includes the kit's parameter, model, corner and passive files
+       itself with its own switches. The stability and model benches'
+       tt reference die took the same ``.lib`` form, so at the other
+       corners it was not quite sign-off's tt die of the same seed.
+     - The hand runner writes sign-off's header (switches, files and order,
+       res and cap from the corner) and the benches' tt reference die is
+       built by it. The model bench at tt, seed 2, now reads 1.78342 % under
+       both (``signoff sim signoff/isaprint.toml model --corner tt
+       --samples 2`` and ``python3 bench/model_hd.py`` in the hand runner's
+       environment), and the two headers differ by one trailing space.
+   * - The first hand run of the model bench with the enrollment dies
+       stopped at once: ngspice could not find the folder's blocks.spice.
+     - The run folder was given as a relative path, which the hand
+       runner wrote into the header and netlist lines, while ngspice runs
+       in the folder.
+     - The hand runner resolves the folder before it writes anything.

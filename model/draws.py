@@ -12,9 +12,9 @@ which the run folder or SPICE_USERINIT_DIR supplies.
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
+from . import reuse
 from .devices import MapError, array_map, kinds
 
 ARRAY_LINE = ("Xarray  vvdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0\n"
@@ -55,13 +55,11 @@ def read_shifts(text, names):
 def run(folder, name, text):
     """The log of one ngspice run in the folder; an error or exit code fails."""
     folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    code, log = reuse.simulate(folder, name, text)
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.split("\n") if line.lstrip().lower().startswith("error")]
-    if done.returncode or errors:
-        raise MapError(f"ngspice failed on {name}: {(errors or ['exit code %d' % done.returncode])[0]}")
+    if code or errors:
+        raise MapError(f"ngspice failed on {name}: {(errors or ['exit code %d' % code])[0]}")
     return log
 
 

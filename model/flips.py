@@ -11,14 +11,19 @@ from scipy.special import ndtr
 UNSTABLE_ABOVE = 0.01
 
 
-def probabilities(offsets, sigma):
-    """Flip probability of each cell from its offset and the noise, in volts."""
+def in_sigmas(offsets, sigma):
+    """Each cell's offset over the noise, both in volts."""
     offsets = np.asarray(offsets, dtype=float)
     if not sigma > 0 or not np.isfinite(sigma):
         raise ValueError(f"noise sigma must be positive, not {sigma}")
     if np.any(~np.isfinite(offsets)):
         raise ValueError("an offset is not a number")
-    return ndtr(-np.abs(offsets) / sigma)
+    return offsets / sigma
+
+
+def probabilities(offsets, sigma):
+    """Flip probability of each cell from its offset and the noise, in volts."""
+    return ndtr(-np.abs(in_sigmas(offsets, sigma)))
 
 
 def hd_pct(probabilities):

@@ -22,7 +22,8 @@ def test_corner_supply_is_the_last_parameter():
 
 def test_reference_is_typical_with_the_same_seed():
     header = stability.reference_header(2)
-    assert " tt_mm" in header
+    assert ".param MC_MM_SWITCH=1" in header
+    assert "parameters_fet_tt.spice" in header
     assert ".option seed=2" in header
     assert ".temp 27" in header
 

@@ -4,11 +4,14 @@
 # ============================================================================
 """Draw the datasheet's curves from the outputs of two runs: VVDD against
 time at four codes and each corner's mean flip probability and unstable
-bits against code from `make model-sweep` (build/model_sweep), and the HD
+bits against code from `make model-sweep` (build/model_sweep), the HD
 after trim of each corner and seed from sign-off's table of values
-(build/signoff/isaprint/spec/values.csv).
+(build/signoff/isaprint/spec/values.csv), and the modes' HD against the
+vote count and the masked HD from the model bench's own printout in each
+sign-off run folder (build/signoff/isaprint/spec/model).
 
-    python3 tools/datasheet_plots.py [--sweep build/model_sweep] [--values FILE] [--out doc]
+    python3 tools/datasheet_plots.py [--sweep build/model_sweep] [--values FILE] [--runs FOLDER] [--out doc]
+                                     [--figures vvdd,flips,hd,modes]
 """
 
 import argparse
@@ -27,6 +30,8 @@ from model.devices import MapError  # noqa: E402
 from model.sensitivities import read_waveform  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 VVDD_CODES = (0, 3, 7, 15)
+VOTE_COUNTS = (1, 3, 5, 7)
+SEEDS = ("1", "2")
 T_START = 0.7e-6
 SIZE = (6.0, 3.6)
 
@@ -96,16 +101,77 @@ def draw_hd(values, out):
     figure.savefig(out / "datasheet_hd.png", dpi=100)
 
 
+def printed(path):
+    """{name: number} of a run's "name = number" lines."""
+    found = {}
+    for line in Path(path).read_text().split("\n"):
+        name, equals, number = line.partition(" = ")
+        if equals and name.isidentifier():
+            found[name] = float(number)
+    return found
+
+
+def mode_figures(runs):
+    found = {}
+    for corner in CORNERS:
+        for seed in SEEDS:
+            figures = printed(runs / f"{corner}_sample_{seed}" / "command.log")
+            names = [f"hd_voted_{count}_pct" for count in VOTE_COUNTS] + ["hd_masked_pct", "hd_across_temperature_pct"]
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise ValueError(f"the model run at {corner}, seed {seed} printed no {missing[0]}")
+            found[(corner, seed)] = figures
+    return found
+
+
+def draw_modes(runs, out):
+    found = mode_figures(runs)
+    figure, (left, right) = plot.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1]))
+    for index, corner in enumerate(CORNERS):
+        for seed, style in zip(SEEDS, ("-", "--")):
+            left.plot(VOTE_COUNTS, [found[(corner, seed)][f"hd_voted_{count}_pct"] for count in VOTE_COUNTS],
+                      style, color=f"C{index}", marker="o", markersize=3,
+                      label=corner if seed == SEEDS[0] else None)
+    left.axhline(2.0, color="red", linewidth=1, label="limit at N = 5")
+    left.set_xticks(VOTE_COUNTS)
+    left.set_xlabel("votes N (read and enrollment)")
+    left.set_ylabel("HD_N (%)")
+    left.set_title("Voted HD, seed 1 solid, seed 2 dashed", fontsize=10)
+    left.legend(fontsize=8)
+    width = 0.2
+    bars = (("hd_masked_pct", "1", "enrolled at the corner"), ("hd_masked_pct", "2", None),
+            ("hd_across_temperature_pct", "1", "enrolled at -40, 27, 85 C"), ("hd_across_temperature_pct", "2", None))
+    for place, (name, seed, label) in enumerate(bars):
+        right.bar([index + (place - 1.5) * width for index in range(len(CORNERS))],
+                  [found[(corner, seed)][name] for corner in CORNERS], width,
+                  color="C0" if name == "hd_masked_pct" else "C1", alpha=1.0 if seed == "1" else 0.55, label=label)
+    right.axhline(0.1, color="red", linewidth=1, label="masked limit 0.1 %")
+    right.set_yscale("log")
+    right.set_xticks(range(len(CORNERS)), CORNERS)
+    right.set_ylabel("HD on unmasked bits (%)")
+    right.set_title("Masked HD, M = 7, N = 5, seeds 1 and 2", fontsize=10)
+    right.legend(fontsize=8)
+    for axes in (left, right):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_modes.png", dpi=100)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--sweep", type=Path, default=ROOT / "build" / "model_sweep")
     parser.add_argument("--values", type=Path, default=ROOT / "build" / "signoff" / "isaprint" / "spec" / "values.csv")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff" / "isaprint" / "spec" / "model")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--figures", default="vvdd,flips,hd,modes")
     args = parser.parse_args(argv[1:])
+    drawings = {"vvdd": lambda: draw_vvdd(args.sweep, args.out), "flips": lambda: draw_flips(args.sweep, args.out),
+                "hd": lambda: draw_hd(args.values, args.out), "modes": lambda: draw_modes(args.runs, args.out)}
     try:
-        draw_vvdd(args.sweep, args.out)
-        draw_flips(args.sweep, args.out)
-        draw_hd(args.values, args.out)
+        for name in args.figures.split(","):
+            if name not in drawings:
+                raise ValueError(f"no figure named {name}")
+            drawings[name]()
     except (OSError, ValueError, KeyError, MapError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

@@ -39,13 +39,23 @@ EVERY_CORNER = {**CORNERS, **CROSSINGS}
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
+# Passives of a corner: the parameter files' level and the legacy models' name.
+PASSIVES = {None: ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
+CONTINUOUS = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
+
+
 def models(process, passives, seed):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    section = process + ("_mm" if seed else "")
-    lines = [f".lib {pdk}/libs.tech/combined/sky130.lib.spice {section}"]
-    if passives:
-        lines.append(f".include {pdk}/libs.tech/combined/continuous/parameters_cap_{passives}.spice")
-    return lines
+    """The kit's files of the corner with sign-off's switches, in sign-off's
+    order, so that a hand run draws the same mismatch as sign-off's run."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    level, rescap = PASSIVES[passives]
+    switches = [f".param MC_MM_SWITCH={1 if seed else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{process}", f"continuous/parameters_res_{level}",
+             f"continuous/parameters_cap_{level}", *(f"continuous/{name}" for name in CONTINUOUS),
+             f"corners/{process}", f"corners/{process}/specialized_cells",
+             f"rescap/res_{rescap}__cap_{rescap}", f"rescap/res_{rescap}__cap_{rescap}__lin"]
+    return [*switches, *(f".include {kit}/{name}.spice" for name in files)]
 
 
 def inlined(path):
@@ -90,6 +100,7 @@ def deck(bench, corner, seed, extra):
 
 def command_environment(corner, seed, folder):
     """The environment under which a command bench runs at the corner in the folder."""
+    folder = Path(folder).resolve()
     (folder / "header.spice").write_text("\n".join(header(corner, seed)) + "\n")
     (folder / "blocks.spice").write_text("\n".join(blocks()) + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
