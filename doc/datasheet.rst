@@ -232,9 +232,11 @@ high and CLK running the macro draws 754 nA at ff_hot, 1 us after DONE.
 With EN low and CLK stopped it draws the power-down current, 87 nA at
 ff_hot.
 
-The host enrolls with N = 7 and keeps DOUT and DMASK, and can read later
-with N = 5 and compare the unmasked bits only. The model of the voted and
-masked HD is not built yet (section 8).
+The host enrolls with N = 7 and keeps DOUT and DMASK as helper data, and
+reads later with N = 5 and compares the unmasked bits only. For enrollment
+across temperature it enrolls at -40, 27 and 85 C and masks every bit that
+any enrollment masked or that two enrollments read differently. Section 6.3
+gives the HD of each mode.
 
 5 Trim procedure
 ================
@@ -271,7 +273,7 @@ The rows below are the transistor-level, logic and flow rows. Each gives its
 limit, its worst value and where it was, and its source. Transistor rows
 simulate Magic's extraction of the drawn array (capacitance only) with the
 schematics of the other blocks. Every figure comes from CI's run on a clean
-clone of commit 2ad36f3 (``make test``, seeds 1 and 2 where the row has
+clone of commit 2b51c8b (``make test``, seeds 1 and 2 where the row has
 samples), whose circuits are the ones described here. The rows that name
 the mapped sequencer add its transistor-level run beside the whole circuit's.
 
@@ -469,6 +471,10 @@ The model rows are given below.
      - at least 95 %
      - 98.83 % (tt, seed 1)
      - model against transistors, extracted array
+   * - agreement_every_corner
+     - at least 95 %
+     - 98.05 % (sf_cold and fs_hot, seed 2)
+     - model against transistors, extracted array, five corners
 
 HD after trim over both seeds runs from 1.58 to 2.25 %. Seed 1 is trimmed
 to k = 1 and seed 2 to k = 15, each with 15 to 25 unstable bits at its
@@ -477,7 +483,7 @@ the offsets' spread 34.2 to 34.7 mV rms. The HD rows come from ``signoff
 sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
 --samples 2`` and the agreement from ``signoff sim signoff/isaprint.toml
 agreement --corner tt --samples 2``, on the tree that brought this
-datasheet, and CI's run on a clean clone of commit 2ad36f3 read the same
+datasheet, and CI's run on a clean clone of commit 2b51c8b read the same
 range. CI's run on commit 9df6dc4 read 1.60 to 2.26 % with the same codes, its conduction time starting at 8.5 % of VDD in
 place of 10 % (design failures list). The model's flip probability agrees with seeded transient-noise
 power-ups of one cell, 300 a case at 1 and 2 sigma past its flip point, at
@@ -488,6 +494,112 @@ k = 0 and k = 15 (``make noise-check``, tt, seed 1: 0.140, 0.030, 0.157 and
 
 Figure 3. HD after trim at each corner, seeds 1 and 2 (model, the model bench's run named above,
 drawn by tools/datasheet_plots.py).
+
+6.3 Model of the modes
+----------------------
+
+The model of section 6.2 also gives the figures that a host relies on when
+it votes or masks. With q_i = Phi(V_os,i / sigma) the chance that cell i
+powers up to 1 at the trimmed code, and the votes of a row taken as
+independent power-ups, the majority of N votes, the voted HD, the mask of
+an enrollment of M votes at each enrollment e and the HD of a read r on the
+bits it leaves are as below.
+
+::
+
+    Q_N(q)   = sum over j >= (N + 1) / 2 of C(N, j) q^j (1 - q)^(N - j)
+    HD_N     = mean_i 2 Q_N(q_i) (1 - Q_N(q_i))
+    keep1_i  = prod_e q_i,e^M,   keep0_i = prod_e (1 - q_i,e)^M
+    HD_mask  = sum_i [keep1_i (1 - Q_N(q_i,r)) + keep0_i Q_N(q_i,r)] / sum_i (keep1_i + keep0_i)
+    masked   = 1 - mean_i (keep1_i + keep0_i)
+
+The model's noise is the part faster than the cell's conduction time, and
+the votes of a row are 1.35 to 5.1 us apart, so the votes are independent in
+what the model counts. The host enrolls with N = 7 (M = 7) and reads with
+N = 5. Across temperature the die of the corner's process is simulated at
+-40, 27 and 85 C and 1.8 V with the same seed and the code trimmed at tt,
+and a bit is masked where any of the three enrollments masked it or where
+their majorities differ. The mode rows are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (where)
+     - Source
+   * - hd_voted
+     - at most 2 %
+     - 1.231 % (ff_hot, seed 2)
+     - model, HD_5
+   * - hd_masked
+     - at most 0.1 %
+     - 0.0596 % (ff_hot, seed 1)
+     - model, M = 7 at the corner, N = 5
+   * - masked_share
+     - at most 10 %
+     - 5.36 % (ff_hot, seed 1)
+     - model, the same enrollment
+   * - hd_across_temperature
+     - at most 1 %
+     - 0.0277 % (ff_hot, seed 1)
+     - model, M = 7 at -40, 27 and 85 C, 1.8 V, read at the corner with N = 5
+
+The HD at each vote count is given below for every corner, the worse of
+seeds 1 and 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N = 1
+     - N = 3
+     - N = 5
+     - N = 7
+   * - tt
+     - 1.783 %
+     - 1.104 %
+     - 0.864 %
+     - 0.745 %
+   * - ss_cold
+     - 2.111 %
+     - 1.328 %
+     - 1.022 %
+     - 0.854 %
+   * - ff_hot
+     - 2.246 %
+     - 1.517 %
+     - 1.231 %
+     - 1.094 %
+   * - sf_cold
+     - 1.783 %
+     - 1.188 %
+     - 0.923 %
+     - 0.768 %
+   * - fs_hot
+     - 1.625 %
+     - 1.085 %
+     - 0.912 %
+     - 0.819 %
+
+N = 1 is the HD after trim of section 6.2. A vote of 5 brings the HD to 0.46
+to 0.67 of its unvoted value, the least gain at ff_hot, seed 2 (trimmed to
+k = 15). An enrollment of 7 votes at the
+read corner masks 3.8 to 5.4 % of the bits, and the unmasked bits then
+differ in 0.037 to 0.060 % of the reads with N = 5. Enrollment across
+temperature masks 6.5 to 9.0 % of the bits, and a read at any of the five
+corners then differs in 0.0012 to 0.028 % of the unmasked bits. The
+enrollment dies' own HD after trim runs from 1.50 to 2.67 % (the fs die at
+-40 C, seed 1, the highest). The rows come from CI's run named in section
+6.1, seeds 1 and 2 at each corner, in the model bench's run at the corner.
+
+.. image:: datasheet_modes.png
+
+Figure 4. HD against the vote count at each corner, and the masked HD of an
+enrollment at the corner and of one across temperature (model, the model
+runs of CI's run named in section 6.1, drawn by ``python3
+tools/datasheet_plots.py --figures modes --runs`` with that run's
+build/signoff/isaprint/spec/model).
 
 7 Layout and area
 =================
@@ -501,14 +613,14 @@ It passes DRC in KLayout and Magic and matches its schematic in LVS
 
 .. image:: puf_array_layout.png
 
-Figure 4. The drawn array (layout/puf_array_png.py).
+Figure 5. The drawn array (layout/puf_array_png.py).
 
 8 What is not met
 =================
 
 The items below are open. The ramp time at the crossings, the vertical bit
-correlation, the evaluate deck's time step, the model of the modes, the
-header's layout and the preset loop's row are listed with their reasons in
+correlation, the evaluate deck's time step, the header's layout and the
+preset loop's row are listed with their reasons in
 the project's pending list, which CI prints; the stretch row is printed
 by the sign-off and gates nothing, and the blocks other than the array
 are judged as schematics, as the sign-off does for what stays schematic.
@@ -536,10 +648,6 @@ are judged as schematics, as the sign-off does for what stays schematic.
      - Halving the step moves its ones fraction by 1.17 to 1.56 points, on
        10, 2 and 1 ns, over the one point that lets a counted deck keep its
        step. Every read bit equals its cell in every run.
-   * - Model of the voted and masked HD
-     - Not built yet. The macro's vote is built and checked on transistors
-       (section 6.1), but the HD after a vote, the masked HD and the
-       enrollment across temperature have no model rows yet.
    * - Preset loop stability
      - The preset OTA's loop has no deck or row of its own yet.
    * - Blocks not drawn

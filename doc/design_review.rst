@@ -510,9 +510,16 @@ come from the README's CI run; the rest name their command.
 
 Finding E2 (CI time and memory) is answered by the runs' layout: voted_row
 at tt, purge_residual on one seed a corner, the gate-level runs taking turns
-(bench/gate_level.py), and the energy benches' sequencer at k = 0 with the
-RAMP cycles of k = 15 added. CI's runs on clean clones of commits 611fc8f
-and 2ad36f3 took 52.6 and 55.4 minutes and peaked at 19.57 and 18.22 GB
-(README). E5 and G3 belong to the
+(bench/gate_level.py), the energy benches' sequencer at k = 0 with the RAMP
+cycles of k = 15 added, and the dies across temperature simulated inside
+the model bench's run, one after another. The tt die that the stability
+and model benches simulate at every corner, and the power-up of the
+agreement bench, are taken from the run that simulated the same deck first
+(model/reuse.py), and the voted-energy row comes first among the project's
+rows. CI's run on a clean clone of commit 2b51c8b, with the modes' rows,
+took 47.9 minutes and peaked at 19.29 GB (README); the runs on 611fc8f and
+2ad36f3, before them, took 52.6 and 55.4 minutes and peaked at 19.57 and
+18.22 GB. The plan estimated 56 to 64 minutes with every addition of its
+section 13.5, the header's configuration among them. E5 and G3 belong to the
 header's layout and its preset loop, which are not built yet and are listed
 in signoff/pending.

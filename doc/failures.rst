@@ -470,9 +470,8 @@ except where an entry names them. The later entries name theirs.
        macro's sign-off, on the eighth core, one run at a time (1.5 GB).
        CI's runs of 611fc8f and 2ad36f3 took 52.6 and 55.4 minutes here
        (README).
-   * - The model bench under the hand runner read HD after trim 1.825 %
-       at tt, seed 2, where sign-off's run read 1.836 %, and one-cell
-       figures differed by up to 0.4 mV.
+   * - The model bench under the hand runner gave slightly different
+       figures from sign-off's run at the same corner and seed.
      - tools/run_bench.py called the kit's ``.lib`` sections (``tt_mm`` and
        the like, with a cap file added at two corners), where sign-off
        includes the kit's parameter, model, corner and passive files

@@ -2,13 +2,14 @@
 # reuse.py  One simulation of a deck that several runs need
 # ============================================================================
 """The stability and model benches at every corner simulate the tt die of
-their seed, which the tt run of the same seed simulates as its own corner.
-Such a deck is simulated once. Its log and the files it writes are kept in
+their seed, which the tt run of the same seed simulates as its own corner,
+and the agreement bench simulates the stability bench's power-up. Such a
+deck is simulated once. Its log and the files it writes are kept in
 build/simulations under a key made from the deck's text without comment
 lines, from the contents of every file it includes outside the kit (nested
 includes too) in place of their paths, and from the start-up files that
-ngspice reads. A run that needs a deck while another simulates it waits for
-that simulation."""
+ngspice reads (the run folder's, $SPICE_USERINIT_DIR's and $HOME's). A run
+that needs a deck while another simulates it waits for that simulation."""
 
 import fcntl
 import hashlib
@@ -56,8 +57,10 @@ def contents(text, folder, seen=()):
 def key(text, folder):
     """The deck's key: its text as ngspice reads it in the folder."""
     lines = [contents(text, folder)]
-    for start_up in (Path(folder) / ".spiceinit", Path(os.environ.get("HOME", "/nonexistent")) / ".spiceinit"):
-        lines.append(f"start-up {start_up.name} " + (digest(start_up) if start_up.is_file() else "none"))
+    places = (folder, os.environ.get("SPICE_USERINIT_DIR"), os.environ.get("HOME"))
+    for place in places:
+        start_up = Path(place or "/nonexistent") / ".spiceinit"
+        lines.append("start-up " + (digest(start_up) if start_up.is_file() else "none"))
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
 

@@ -65,3 +65,14 @@ def test_key_follows_a_nested_include(store):
     before = reuse.key(text, folder)
     (folder / "inner.spice").write_text("r2 a 0 2k\n")
     assert reuse.key(text, folder) != before
+
+
+def test_key_follows_the_start_up_files(store, monkeypatch):
+    folder, text = place(store, "one")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(store))
+    before = reuse.key(text, folder)
+    (store / ".spiceinit").write_text("set numdgt=10\n")
+    middle = reuse.key(text, folder)
+    assert middle != before
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    assert reuse.key(text, folder) not in (before, middle)

@@ -96,7 +96,7 @@ The datasheet (doc/datasheet.rst) gives the macro's characteristics with
 their sources and runs, its operation and trim, and its curves.
 
 The rows below come from CI's run, `HOME=$(mktemp -d) bash .ci/run` in a
-clean clone of commit 2ad36f3: every bench on Magic's extraction of the
+clean clone of commit 2b51c8b: every bench on Magic's extraction of the
 drawn array (capacitance only) and the schematics of the other blocks, at
 the five locked corners, seeds 1 and 2 where the row has samples. Each line
 is signoff's own text: the worst value, where it was, and the range over
@@ -121,6 +121,7 @@ every run. Figures of earlier designs are removed from this README.
 | flow_setup_slack | met | 36.2966 ns (at least 0) at tt |
 | flow_hold_slack | met | 0.1574 ns (at least 0) at tt |
 | flow_violations | met | 0 (at most 0) at tt |
+| voted_fingerprint_energy | met | 21.9106 nJ (at most 35) at tt |
 | vvdd_at_fullon | met | 96.028 % (at least 70) at fs_hot sample 2; 10 values from 96.028 to 99.985 |
 | vvdd_above_vss | met | 80.5646 mV (at least 0) at ff_hot sample 1; 10 values from 80.565 to 88.751 |
 | vvdd_held_in_arm | met | 96.8928 mV (at least 0) at fs_hot sample 1; 10 values from 96.893 to 98.446 |
@@ -143,9 +144,13 @@ every run. Figures of earlier designs are removed from this README.
 | idle_current_after_done | met | 754.425 nA (at most 1000) at ff_hot |
 | voted_row | met | 16 bits (at least 16) at tt sample 1; 2 values from 16 to 16 |
 | purge_residual | met | 0.010371 mV (at most 0.1) at sf_cold; 5 values from 0.0027873 to 0.010371 |
-| voted_fingerprint_energy | met | 21.9106 nJ (at most 35) at tt |
+| hd_voted | met | 1.23111 % (at most 2) at ff_hot sample 2; 10 values from 0.79369 to 1.2311 |
+| hd_masked | met | 0.0596234 % (at most 0.1) at ff_hot sample 1; 10 values from 0.036673 to 0.059623 |
+| masked_share | met | 5.35953 % (at most 10) at ff_hot sample 1; 10 values from 3.7588 to 5.3595 |
+| hd_across_temperature | met | 0.0277202 % (at most 1) at ff_hot sample 1; 10 values from 0.0012251 to 0.02772 |
+| agreement_every_corner | met | 98.0469 % (at least 95) at sf_cold sample 2; 10 values from 98.047 to 99.609 |
 
-That run ended SIGNOFF PASS for isaprint, 40 of 40 spec items met, among
+That run ended SIGNOFF PASS for isaprint, 45 of 45 spec items met, among
 them the project's rows, and SIGNOFF PASS for puf_array. The stretch row
 hd_after_trim_stretch (at most 2 %, model) was printed as missed at ff_hot
 and ss_cold, seed 1, and gates nothing. The loop deck read 95.4 deg at tt,
@@ -488,6 +493,19 @@ where it had 58, and holds 72 nA of it. voted_fingerprint_energy reads
 21.9 nJ at tt: 112 power-ups at k = 15, each 0.070 nJ in the core and
 0.126 nJ in the gate-level sequencer (1.23 pJ a cycle).
 
+The model of the modes gives the figures of a host that votes or masks
+(datasheet, section 6.3). In the model bench's run at each corner of CI's
+run named above, the die trimmed at tt reads HD_5 of 0.79 to 1.23 % (rows'
+limit 2 %) against HD after trim of 1.58 to 2.25 %. An enrollment of 7
+votes at the corner masks 3.8 to 5.4 % of the bits (limit 10 %) and leaves
+an HD of 0.037 to 0.060 % with reads of 5 votes (limit 0.1 %). With
+enrollments at -40, 27 and 85 C and 1.8 V, simulated one after another in
+the same run with the seed and the code of the die at the corner, 6.5 to
+9.0 % of the bits are masked and the HD at the corner is 0.0012 to 0.028 %
+(limit 1 %). agreement_every_corner holds the model's predicted power-up
+against the transistor array at the five corners, where it reads 98.05 to
+99.61 % (limit 95 %), lowest at sf_cold and fs_hot, seed 2.
+
 The sequencer with the vote against the one before it (commit efba57d),
 through the same synthesis (flow/synth.ys, build/synth.log) and the flow
 bench's stock flow (CI's run for the vote; `bash flow/run_flow.sh` on a
@@ -508,7 +526,7 @@ copy of the tree at efba57d for the sequencer before it):
 
 The clock gates take 40 % of the sequencer's energy away. The energy bench
 (`python3 bench/energy.py` under tools/run_bench.py's environment, tt, seed
-1) on a copy of the tree with doc/sequencer_without_clock_gates.patch, in
+1, when the hand runner still called the kit's `.lib` sections) on a copy of the tree with doc/sequencer_without_clock_gates.patch, in
 which every register group takes the free-running clock and each gate's
 condition is its flops' enable (721 cells, 133 flops and 6,685 um2 after
 synthesis; `make gate-logic` passes on its mapped netlist), read 0.400 nJ in
@@ -533,49 +551,72 @@ program size"), or as `/usr/bin/time -v` or `ps` read it where noted.
 | Bench      | One run               | Peak memory          | Measured by                                                              |
 |------------|-----------------------|----------------------|--------------------------------------------------------------------------|
 | evaluate   | 7.0 to 8.7 min (9.1 us from EN with the reset's release) | 2.33 GB | CI's run on 611fc8f: ngspice's own elapsed time and largest program size, seven runs at once |
-| energy     | two simulations: the evaluate deck at once (7.3 min), and the mapped sequencer alone to 2.1 us in its turn (7.3 and 7.4 min) | 2.31 and 4.03 GB | CI's run on 611fc8f (ngspice's own figures); the bench took 23.8 and 25.5 min, most of it waiting for the power-down run's turn |
-| powerdown  | two simulations side by side in a turn of their own: the whole circuit with the RTL sequencer (6.4 min) and the mapped sequencer alone to 6.2 us (18.4 min) | 2.31 and 4.03 GB | CI's run on 611fc8f (ngspice's own figures), ff_hot |
-| voted_energy | two simulations: the voted evaluate circuit at k = 15 (4.4 min), and the mapped sequencer through one power-up at k = 0 in its turn (7.4 min) | 2.31 and 4.03 GB | CI's run on 611fc8f (ngspice's own figures); 7.8 min for the bench |
-| voted_row  | 5.8 to 6.0 min        | 2.31 GB              | CI's run on 611fc8f (ngspice's own figures)                              |
-| purge      | two simulations one after the other: the reference power-up (1.1 to 1.5 min) and the purge (1.2 to 2.3 min) | 2.15 GB | CI's run on 611fc8f (ngspice's own figures); 2.3 to 3.8 min for the bench |
-| stability  | three simulations (two at tt), 2.0 to 2.5 min for a power-up on the 1 ns step | 1.65 GB | CI's run on 611fc8f (ngspice's own figures) |
+| energy     | two simulations: the evaluate deck at once (6.8 and 7.0 min), and the mapped sequencer alone to 2.1 us in its turn (6.5 min each) | 2.31 and 4.03 GB | CI's run on 2b51c8b (ngspice's own figures); the bench took 23.7 and 23.8 min, most of it waiting for the power-down run's turn |
+| powerdown  | two simulations side by side in a turn of their own: the whole circuit with the RTL sequencer (6.5 min) and the mapped sequencer alone to 6.2 us (17.5 min) | 2.31 and 4.03 GB | CI's run on 2b51c8b (ngspice's own figures), ff_hot |
+| voted_energy | two simulations: the voted evaluate circuit at k = 15 (3.9 min), and the mapped sequencer through one power-up at k = 0 in its turn (7.0 min) | 2.31 and 4.03 GB | CI's run on 2b51c8b (ngspice's own figures); 17.6 min for the bench, most of it waiting for the power-down run's turn |
+| voted_row  | 5.1 and 5.3 min       | 2.31 GB              | CI's run on 2b51c8b (run folders' file times); memory from CI's run on 611fc8f |
+| purge      | two simulations one after the other: the reference power-up and the purge, 1.9 to 3.3 min for the bench | 2.15 GB | CI's run on 2b51c8b (run folders' file times); memory from CI's run on 611fc8f |
+| stability  | three simulations (two at tt), 2.4 to 3.1 min for the bench, the tt die's power-up taken from the tt run of the same seed (model/reuse.py) | 1.65 GB | CI's run on 2b51c8b (run folders' file times); memory from CI's run on 611fc8f |
 | ramp       | 1.4 to 1.6 min        | 1.63 GB              | CI's run on 611fc8f (ngspice's own figures)                              |
 | abort      | 0.6 to 0.9 min        | 1.83 GB              | CI's run on 611fc8f (ngspice's own figures)                              |
 | core_leak  | 0.3 min               | 2.20 GB              | CI's run on 611fc8f (ngspice's own figures)                              |
-| model      | 1.8 and 1.9 min at tt, 2.8 to 3.4 min elsewhere (with the tt die) | 1.72 GB (`ps`, the ramp deck with the array) | CI's run on 611fc8f (run folders' file times); memory by `ps` during `signoff sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2 -j 5` |
-| agreement  | 3.0 and 3.2 min       | 1.72 GB (`ps`)       | CI's run on 611fc8f (run folders' file times); memory by `ps` during `signoff sim signoff/isaprint.toml agreement --corner tt --samples 2` |
+| model      | 3.0 and 3.2 min at tt (the die at two codes and its two enrollment dies at -40 and 85 C), 2.6 to 4.6 min elsewhere (the tt die, the corner's die at its code and three enrollment dies) | 1.70 GB (`/usr/bin/time -v`, the ramp deck with the array) | CI's run on 2b51c8b (run folders' file times); memory from the model bench under the hand runner, tt, seed 2 |
+| agreement  | 0.7 and 0.8 min, the power-up taken from the stability run of the same corner and seed (model/reuse.py) | 1.72 GB (`ps`) when it simulates the power-up itself | CI's run on 2b51c8b (run folders' file times); memory by `ps` during `signoff sim signoff/isaprint.toml agreement --corner tt --samples 2` on 611fc8f |
 | ramp_loop  | 0.8 to 0.9 min, 3.4 min at ss_cold | 2.2 GB (/usr/bin/time -v, operating point alone) | CI's run on 611fc8f (run folders' file times); memory from `signoff sim signoff/isaprint.toml ramp_loop --corner tt --samples 0` |
 | logic      | 0.4 min               | not measured         | CI's run on 611fc8f (run folder's file times)                             |
 | flow       | 2.7 min               | 0.67 GB (/usr/bin/time -v) | CI's run on 611fc8f (run folder's file times); memory from `signoff sim signoff/isaprint.toml flow --corner tt`; two cores |
 | array_powerup (puf_array) | 1.2 to 1.7 min | 1.51 GB | CI's run on 611fc8f (ngspice's own figures), one run at a time |
 
-CI's run named above (commit 2ad36f3, cloned beside the project's folder, as
+CI's run named above (commit 2b51c8b, cloned beside the project's folder, as
 `rm -rf ../ci-clone && git clone -q . ../ci-clone && cd ../ci-clone &&
-HOME=$(mktemp -d) bash .ci/run`) took 55.4 minutes (3,324 s) on 8 cores,
-from 15:00:20 to 15:55:44 by the machine's clock, with nothing else running,
+HOME=$(mktemp -d) bash .ci/run`) took 47.9 minutes (2,872 s) on 8 cores,
+from 17:44:34 to 18:32:26 by the machine's clock, with nothing else running,
 and `.ci/run` exited with status 0. The sign-off of isaprint's rows took
-48.9 minutes (2,936 s), its five planted faults 6.3 minutes (376 s); pytest
+42.4 minutes (2,546 s), its five planted faults 5.2 minutes (314 s); pytest
 and signoff/puf_array.toml ran beside them on the eighth core and had ended
-by minute 8.7 (pytest by minute 1.2). signoff's lock check compared the
+by minute 8.0 (pytest by minute 1.2). signoff's lock check compared the
 project with the locked specification and passed. The memory in use on the
-machine, read every 10 s during it (`free -m`), peaked at 18.22 GB at minute
-25, within the 20 GB budget. CI's run on a clean clone of 611fc8f, whose
-decks are the same, took 52.6 minutes (3,153 s) and peaked at 19.57 GB at
-minute 39.5, with the same figures; the bench table gives its runs. The
-mapped sequencer's runs set CI's length, because they take turns
-(bench/gate_level.py): signoff starts the runs in the order of the rows, so
+machine, read every 10 s during it (`free -m`), peaked at 19.29 GB at minute
+35.9, within the 20 GB budget, where the energy benches' three sequencer
+runs (4.03 GB each) started beside three purge runs and two agreement runs.
+
+The mapped sequencer's runs set CI's length, because they take turns
+(bench/gate_level.py). signoff starts the runs in the order of the rows, so
 the power-down run starts after the 30 runs of the evaluate, stability and
-model rows, at minute 20.7 (20.2 in the run on 611fc8f), and holds its turn
-alone for 20.2 minutes (18.5); the energy benches' three sequencer runs
-(4.03 GB each) then share theirs for 7.5 to 8.2 minutes, and the faults
-follow, the longest the cell's gate-length fault, whose model_agreement row
-runs its two samples one after the other (6.3 minutes). The memory peaked at
-19.57 GB where those three sequencer runs coincided with the voted-energy
-bench's core and the last purge runs. The run on commit 2b08513, with pytest
-and puf_array after the macro's sign-off, took 54.7 minutes (3,279 s) and
-peaked at 19.6 GB at minute 40 with the same figures; commit c630e2f took
-59.4 minutes (3,561 s) in the CI of another machine, so the margin to 60
-minutes is 4.6 to 7.4 minutes here and may be less there. Before the vote,
+model rows and holds its turn alone (17.5 minutes from minute 17.9 of the
+sign-off); the three other sequencer runs then share theirs (6.5 to 7.0
+minutes), and the faults follow. Two changes keep the modes' added runs
+off that path. The stability and model benches at the four other corners
+take the tt die's simulations from the tt run of the same seed, and the
+agreement bench takes its power-up from the stability run of the same
+corner and seed: model/reuse.py simulates a deck once and keeps its log and
+files under a key made from its text, the contents of what it includes and
+ngspice's start-up files, and `make test` empties that store first. The
+voted-energy row comes first among the project's rows, so its sequencer run
+is ready when the power-down run's turn ends. With its enrollment dies a
+model run took 3.0 and 3.2 minutes at tt and 2.6 to 4.6 minutes elsewhere,
+against 2.1 to 3.8 minutes in the run on 2ad36f3; a stability run took 2.4
+to 3.1 minutes against 2.3 to 6.1, and each of the ten agreement runs 0.7
+to 0.8 minutes against 3.0 and 3.1 for the two at tt. The power-down run
+started 2.6 minutes earlier than in the run on 2ad36f3 (minute 20.5), and
+the rows took 6.5 minutes less.
+
+The hand runner (tools/run_bench.py) writes sign-off's own header: the
+kit's switches, then its parameter, model, corner and passive files in
+sign-off's order, then the seed, temperature and supply. It used to call the
+kit's `.lib` sections, whose figures differed slightly from sign-off's at the
+same corner and seed (design failures list). The model bench at tt, seed 2,
+now reads an HD after trim of 1.78342 % both ways (`signoff sim
+signoff/isaprint.toml model --corner tt --samples 2` and the bench under the
+hand runner's environment), and the two header files differ in one trailing
+space. The stability and
+model benches build their tt reference die with the same header.
+
+CI's runs on clean clones of 2ad36f3 and 611fc8f, before the modes' rows,
+took 55.4 minutes (18.22 GB at minute 25) and 52.6 minutes (19.57 GB at minute 39.5), with
+the same figures for every row they share. Commit c630e2f took 59.4 minutes
+(3,561 s) and the tree of 2ad36f3 58.5 minutes (3,510 s) in the CI of
+another machine, about 6 % longer than here. Before the vote,
 CI's run on 9df6dc4 took 40.8 minutes and peaked at 19.1 GB. The benches
 that hold the RTL sequencer take its clock as a digital source
 (bench/sequencer_rtl.inc): as an analog pin, its two edges a cycle set the
@@ -612,7 +653,7 @@ under $PDK_ROOT are taken from the machine.
 | `make draw-check`  | a few devices' drawn shifts in the model's deck and in two bench decks      |
 | `make model-sweep` | the cell model of one die at every code and corner, and VVDD at four codes  |
 | `make noise-check` | the model's flip probability against transient-noise power-ups of one cell  |
-| `make datasheet-plots` | the datasheet's curves from the model sweep and signoff's table of values |
+| `make datasheet-plots` | the datasheet's curves from the model sweep, signoff's table of values and its model runs |
 | `make tables`      | gm/ID tables of the kit's devices into doc/tables/                           |
 | `flow/run_flow.sh` | the sequencer through the stock OpenROAD flow to its final report, into build/flow |
 
@@ -628,7 +669,7 @@ The test command of the project is `make test`, which .ci/run calls.
 | layout/  | the array's gdstk script and its picture's generator         |
 | flow/    | the Yosys script that maps the sequencer to kit cells, and the OpenROAD flow's configuration, constraints and hooks |
 | signoff/ | configuration, the copied limits and the pending list        |
-| model/   | the cell model: device map, drawn shifts, one cell's figures, window, flip probability, trim |
+| model/   | the cell model: device map, drawn shifts, one cell's figures, window, flip probability, trim, the modes' HD, shared simulations |
 | tools/   | generators, the hand runner, crossings, Monte Carlo, step and sign checks, gm/ID tables |
 | tests/   | pytest for the measurement, model and generator code; cases/, faults/ |
 | doc/     | datasheet and its curves, design review, design failures, device tables, layout picture |
