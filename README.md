@@ -495,12 +495,12 @@ where it had 58, and holds 72 nA of it. voted_fingerprint_energy reads
 
 The model of the modes gives the figures of a host that votes or masks
 (datasheet, section 6.3). In the model bench's run at each corner of CI's
-run named above, the die trimmed at tt reads HD_5 of 0.79 to 1.23 % (rows'
-limit 2 %) against HD after trim of 1.58 to 2.25 %. An enrollment of 7
+run named above, the die trimmed at tt reads HD_5 of 0.79 to 1.23 % (limit
+2 %) against HD after trim of 1.58 to 2.25 %. An enrollment of 7
 votes at the corner masks 3.8 to 5.4 % of the bits (limit 10 %) and leaves
 an HD of 0.037 to 0.060 % with reads of 5 votes (limit 0.1 %). With
 enrollments at -40, 27 and 85 C and 1.8 V, simulated one after another in
-the same run with the seed and the code of the die at the corner, 6.5 to
+the same run with the die's seed and its code trimmed at tt, 6.5 to
 9.0 % of the bits are masked and the HD at the corner is 0.0012 to 0.028 %
 (limit 1 %). agreement_every_corner holds the model's predicted power-up
 against the transistor array at the five corners, where it reads 98.05 to
@@ -579,6 +579,10 @@ project with the locked specification and passed. The memory in use on the
 machine, read every 10 s during it (`free -m`), peaked at 19.29 GB at minute
 35.9, within the 20 GB budget, where the energy benches' three sequencer
 runs (4.03 GB each) started beside three purge runs and two agreement runs.
+CI's run on a clean clone of cf6cfc3, which adds these documents and the
+start-up file of $SPICE_USERINIT_DIR to model/reuse.py's key, took 47.7
+minutes (2,862 s; rows 2,517 s, faults 331 s), peaked at 19.59 GB at minute
+36.0 in the same place, and read every figure of the table above again.
 
 The mapped sequencer's runs set CI's length, because they take turns
 (bench/gate_level.py). signoff starts the runs in the order of the rows, so
