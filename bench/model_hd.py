@@ -37,8 +37,7 @@ SETTING = re.compile(r"(?im)^\s*(\.temp\s+\S+|\.param\s+vdd\s*=\s*\S+)\s*$")
 
 def at_temperature(header, temp, vdd=ENROLLMENT_VDD):
     """The corner's header with its temperature and supply replaced."""
-    if len(SETTING.findall(header)) < 2 or not re.search(r"(?im)^\s*\.temp\b", header):
-        raise ValueError("the header sets no temperature or no vdd")
+    corner_setting(header)
     kept = [line for line in header.split("\n") if not SETTING.match(line)]
     return "\n".join(kept).rstrip() + f"\n.temp {temp}\n.param vdd={vdd}\n"
 
@@ -58,8 +57,9 @@ def enrollments(folder, header, netlist, chosen, corner_row, shifts):
     temperature and the chosen code. The corner's own die stands in where
     its header is the enrollment's."""
     found = []
+    setting = corner_setting(header)
     for temp, label in ENROLLMENT_TEMPERATURES.items():
-        if (temp, ENROLLMENT_VDD) == corner_setting(header):
+        if (temp, ENROLLMENT_VDD) == setting:
             found.append((label, corner_row))
             continue
         drawn, ends = die.simulate(folder / f"enrollment_{label}", at_temperature(header, temp), netlist, (chosen,))

@@ -26,6 +26,8 @@ import matplotlib.pyplot as plot  # noqa: E402  (after the backend is chosen)
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+from array_log import LogError, read_value  # noqa: E402  (the bench folder)
 from model.devices import MapError  # noqa: E402
 from model.sensitivities import read_waveform  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
@@ -101,26 +103,13 @@ def draw_hd(values, out):
     figure.savefig(out / "datasheet_hd.png", dpi=100)
 
 
-def printed(path):
-    """{name: number} of a run's "name = number" lines."""
-    found = {}
-    for line in Path(path).read_text().split("\n"):
-        name, equals, number = line.partition(" = ")
-        if equals and name.isidentifier():
-            found[name] = float(number)
-    return found
-
-
 def mode_figures(runs):
+    names = [f"hd_voted_{count}_pct" for count in VOTE_COUNTS] + ["hd_masked_pct", "hd_across_temperature_pct"]
     found = {}
     for corner in CORNERS:
         for seed in SEEDS:
-            figures = printed(runs / f"{corner}_sample_{seed}" / "command.log")
-            names = [f"hd_voted_{count}_pct" for count in VOTE_COUNTS] + ["hd_masked_pct", "hd_across_temperature_pct"]
-            missing = [name for name in names if name not in figures]
-            if missing:
-                raise ValueError(f"the model run at {corner}, seed {seed} printed no {missing[0]}")
-            found[(corner, seed)] = figures
+            text = (runs / f"{corner}_sample_{seed}" / "command.log").read_text()
+            found[(corner, seed)] = {name: read_value(text, name) for name in names}
     return found
 
 
@@ -172,7 +161,7 @@ def main(argv):
             if name not in drawings:
                 raise ValueError(f"no figure named {name}")
             drawings[name]()
-    except (OSError, ValueError, KeyError, MapError) as error:
+    except (OSError, ValueError, KeyError, MapError, LogError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0
