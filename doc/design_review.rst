@@ -516,9 +516,9 @@ the model bench's run, one after another. The tt die that the stability
 and model benches simulate at every corner, and the power-up of the
 agreement bench, are taken from the run that simulated the same deck first
 (model/reuse.py), and the voted-energy row comes first among the project's
-rows. CI's runs on clean clones of commits 2b51c8b and cf6cfc3, with the
-modes' rows, took 47.9 and 47.7 minutes and peaked at 19.29 and 19.59 GB
-(README); the runs on 611fc8f and
+rows. CI's runs on clean clones of commits 2b51c8b, cf6cfc3 and 2f0fc54,
+with the modes' rows, took 47.9, 47.7 and 46.9 minutes and peaked at 19.29,
+19.59 and 18.71 GB (README); the runs on 611fc8f and
 2ad36f3, before them, took 52.6 and 55.4 minutes and peaked at 19.57 and
 18.22 GB. The plan estimated 56 to 64 minutes with every addition of its
 section 13.5, the header's configuration among them. E5 and G3 belong to the

@@ -583,6 +583,11 @@ CI's run on a clean clone of cf6cfc3, which adds these documents and the
 start-up file of $SPICE_USERINIT_DIR to model/reuse.py's key, took 47.7
 minutes (2,862 s; rows 2,517 s, faults 331 s), peaked at 19.59 GB at minute
 36.0 in the same place, and read every figure of the table above again.
+CI's run on a clean clone of 2f0fc54, whose model bench checks the header
+once and whose datasheet plot reads the run folders with array_log's reader,
+took 46.9 minutes (2,815 s; rows 2,473 s, faults 327 s), peaked at 18.71 GB
+at minute 34.6, ended SIGNOFF PASS on both configurations with 233 tests
+passed, and read every figure of the table above again.
 
 The mapped sequencer's runs set CI's length, because they take turns
 (bench/gate_level.py). signoff starts the runs in the order of the rows, so
