@@ -52,7 +52,8 @@ VDD. The pins are listed below.
      -
    * - IREF
      - input
-     - 1 uA from the host into the pin, sunk to VSS; pin voltage at most 1.0 V
+     - 1 uA from the host into the pin, sunk to VSS in every state, power-down
+       included; keep it fed while EN is low. Pin voltage at most 1.0 V.
    * - CLK
      - input
      - 20 MHz
@@ -229,8 +230,8 @@ power-ups of 0.070 nJ in the core and 0.126 nJ in the sequencer), against
 0.359 nJ for one unvoted evaluation (section 6.1). After DONE the core is
 back in OFF and only the sequencer's clock gates take the clock: with EN
 high and CLK running the macro draws 754 nA at ff_hot, 1 us after DONE.
-With EN low and CLK stopped it draws the power-down current, 87 nA at
-ff_hot.
+With EN low and CLK stopped it draws 87 nA from VDD at ff_hot, and IREF
+still sinks its 1 uA.
 
 The host enrolls with N = 7 and keeps DOUT and DMASK as helper data, and
 reads later with N = 5 and compares the unmasked bits only. For enrollment
@@ -256,8 +257,8 @@ the five corners (``make model-sweep``, model, drawn by
 tools/datasheet_plots.py). The trim at tt picks k = 1 for this die.
 
 In this model the code moves HD by 0.08 points at tt and by 0.31 to 0.64
-points at the other corners. The cell's white noise through its window
-stays near 1.0 mV at every code, because the device's density goes as 1 / I
+points at the other corners. The model's figure for the cell's white noise
+through its window stays near 1.0 mV at every code, because the device's density goes as 1 / I
 and the regeneration time as C / g_m, and flicker noise adds under 1 % to
 sigma. The code mostly moves the offsets' weights (the pull-downs weigh
 0.09 at k = 0 and 0.11 at k = 15 at tt), so the trim gains less than the
@@ -299,7 +300,7 @@ the mapped sequencer add its transistor-level run beside the whole circuit's.
    * - powerdown_current
      - at most 500 nA
      - 87.07 nA (ff_hot)
-     - transistors, extracted array, mapped sequencer
+     - transistors, extracted array, mapped sequencer, VDD alone
    * - energy
      - at most 5 nJ
      - 0.359 nJ (tt sample 1)
@@ -485,10 +486,10 @@ sim signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
 agreement --corner tt --samples 2``, on the tree that brought this
 datasheet, and CI's run on a clean clone of commit 2b51c8b read the same
 range. CI's run on commit 9df6dc4 read 1.60 to 2.26 % with the same codes, its conduction time starting at 8.5 % of VDD in
-place of 10 % (design failures list). The model's flip probability agrees with seeded transient-noise
-power-ups of one cell, 300 a case at 1 and 2 sigma past its flip point, at
-k = 0 and k = 15 (``make noise-check``, tt, seed 1: 0.140, 0.030, 0.157 and
-0.010 against 0.159 and 0.023).
+place of 10 % (design failures list). A transient check of one cell
+(``make noise-check``) sizes each device's noise from its density where the
+cell parts, so it tests the model near the parting point and not the noise
+that the devices add before it, which the model leaves out.
 
 .. image:: datasheet_hd.png
 

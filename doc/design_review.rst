@@ -404,13 +404,15 @@ signoff/isaprint.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
    * - Noise check
      - The model must agree with a seeded transient-noise run of one cell.
      - ``make noise-check``: 300 power-ups a case of one cell with seeded
-       straight-line Gaussian noise sized from .noise, as a current g_m v_n
-       in each device's channel, 1 and 2 sigma past its flip point, at
-       k = 0 and k = 15.
+       straight-line Gaussian noise sized from .noise where the cell parts,
+       as a current g_m v_n in each device's channel, 1 and 2 sigma past its
+       flip point, at k = 0 and k = 15.
      - The cell lands the other way in 0.140 and 0.030 (k = 0) and 0.157
        and 0.010 (k = 15) of the runs where the model gives 0.159 and
        0.023, each within its 95 % interval, and the share does not move
-       with the noise's sample time. The same runs with the noise in
+       with the noise's sample time. The check tests the model near the
+       parting point and not the noise that the devices add before it,
+       which the model leaves out. The same runs with the noise in
        series with the gates miss (0.24 to 0.47), because a gate source
        also drives its changes through the gate capacitance; that variant
        is in the design failures list.

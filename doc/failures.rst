@@ -490,3 +490,35 @@ except where an entry names them. The later entries name theirs.
        runner wrote into the header and netlist lines, while ngspice runs
        in the folder.
      - The hand runner resolves the folder before it writes anything.
+   * - The datasheet gave the power-down current as the macro's whole
+       draw, and did not say that IREF must stay fed while EN is low.
+     - The row counts VDD alone, and the ramp bias's reference diode stays
+       on in OFF, so the host's 1 uA still flows into IREF and to VSS in
+       power-down. The ramp blocks need IREF settled by START: a run with
+       the host's current stopped in power-down and restarted 50 ns before
+       ARM (tt, k = 0, seed 1; its deck is not in the project) left VVDD
+       under 10 % of VDD when RAMP ended, so FULLON and not the ramp
+       decided the cells. The project's benches keep IREF fed throughout
+       and showed neither point.
+     - The pin table says that IREF sinks its current in every state and
+       must stay fed while EN is low, section 4.1 gives the power-down
+       figure as VDD's with IREF's 1 uA beside it, and the row's source
+       names VDD alone.
+   * - The datasheet, the README and the design review said that the model
+       agrees with seeded transient-noise power-ups of one cell.
+     - ``make noise-check`` sizes each device's noise from its
+       gate-referred density where the cell parts and drives it as
+       g_m v_n, g_m being the device's present current times its g_m / I_D
+       there, so its drain-noise density goes as I^2 / I_p: below the
+       device's own channel noise (2qI in weak inversion) through the slow
+       approach before the cell parts, which is the noise that the model's
+       window leaves out. Runs with each cross-coupled device's own shot
+       noise 2qI (tt, k = 1, seed 1, one extracted interior cell; their
+       decks are not in the project) read a larger noise at PL's gate than
+       the model's.
+     - The three documents say that the check tests the model near the
+       parting point and not the noise that the devices add before it,
+       and the datasheet's section 5 names the cell's windowed noise as the
+       model's figure. The model's figures stay the model's, as the
+       specification names the model and the .noise estimate for the HD
+       row; the tool's own description says the same.

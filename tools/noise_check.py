@@ -14,11 +14,13 @@ seed), sized from the device's white gate-referred density from .noise:
 s = sqrt(S_w / (2 t_sample)). The sequence drives a current
 g_m v_n between the device's drain and source, g_m being the device's
 present drain current times its g_m / I_D where the cell parts (read by a
-1 mV gate step at the switching point), so the noise sits in the channel,
-follows the device as it turns on, and reaches no node through the gate
-capacitance. With --gate the sequence sits in series with the gate
-instead, which also drives its changes through the gate capacitance into
-the cell's nodes. The cell is offset 1 and 2 sigma past its flip point,
+1 mV gate step at the switching point), so the noise sits in the channel
+and reaches no node through the gate capacitance. Its density goes as the
+square of the device's current: it equals the device's own where the cell
+parts and lies below it before, so the check tests the model near the
+parting point and not the noise that the devices add before it. With
+--gate the sequence sits in series with the gate instead, which also
+drives its changes through the gate capacitance into the cell's nodes. The cell is offset 1 and 2 sigma past its flip point,
 sigma being the model's with the white density alone. Copies of the cell,
 each with its own noise, power up together on one VVDD, a fixed count in
 all.

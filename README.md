@@ -437,8 +437,10 @@ jobs made five; tt, seed 1, 300 power-ups a case, about 5 min) agrees with the
 model in all four cases. One cell on
 the model's VVDD is offset 1 and 2 sigma past its flip point, and each of
 PL, NL, PR and NR carries seeded white noise sized from its gate-referred
-density, as a current g_m v_n in its channel (g_m / I_D read where the cell
-parts: 13.6 and 14.7 /V for PL, 25.1 and 25.7 /V for NL at k = 0 and 15).
+density where the cell parts, as a current g_m v_n in its channel (g_m / I_D
+read there: 13.6 and 14.7 /V for PL, 25.1 and 25.7 /V for NL at k = 0 and
+15). The check therefore tests the model near the parting point and not the
+noise that the devices add before it, which the model leaves out.
 
 | code | offset | model sigma mV (white / with flicker) | model p (white / with flicker) | transient noise: landed low of runs | share, 95 % interval | agree |
 |---|---|---|---|---|---|---|
