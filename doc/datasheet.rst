@@ -258,11 +258,11 @@ tools/datasheet_plots.py). The trim at tt picks k = 1 for this die.
 
 In this model the code moves HD by 0.08 points at tt and by 0.31 to 0.64
 points at the other corners. The model's figure for the cell's white noise
-through its window stays near 1.0 mV at every code, because the device's density goes as 1 / I
-and the regeneration time as C / g_m, and flicker noise adds under 1 % to
-sigma. The code mostly moves the offsets' weights (the pull-downs weigh
-0.09 at k = 0 and 0.11 at k = 15 at tt), so the trim gains less than the
-technique's aim suggests.
+through its window stays near 1.0 mV at every code, because the device's
+density goes as 1 / I and the regeneration time as C / g_m, and flicker
+noise adds under 1 % to sigma. The code mostly moves the offsets' weights
+(the pull-downs weigh 0.09 at k = 0 and 0.11 at k = 15 at tt), so the trim
+gains less than the technique's aim suggests.
 
 6 Characteristics
 =================

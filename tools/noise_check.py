@@ -8,22 +8,22 @@ way.
 
 The cell, its VVDD and its figures are the model's (one cell on the ramp's
 own VVDD). In the transient run each of PL, NL, PR and NR has its own
-seeded Gaussian sequence v_n, a sample every tenth of the regeneration time
-joined by straight lines (a PWL source, as ngspice's trnoise takes no
+seeded Gaussian sequence v_n, a sample every tenth of the regeneration
+time joined by straight lines (a PWL source, as ngspice's trnoise takes no
 seed), sized from the device's white gate-referred density from .noise:
-s = sqrt(S_w / (2 t_sample)). The sequence drives a current
-g_m v_n between the device's drain and source, g_m being the device's
-present drain current times its g_m / I_D where the cell parts (read by a
-1 mV gate step at the switching point), so the noise sits in the channel
-and reaches no node through the gate capacitance. Its density goes as the
-square of the device's current: it equals the device's own where the cell
-parts and lies below it before, so the check tests the model near the
-parting point and not the noise that the devices add before it. With
---gate the sequence sits in series with the gate instead, which also
-drives its changes through the gate capacitance into the cell's nodes. The cell is offset 1 and 2 sigma past its flip point,
-sigma being the model's with the white density alone. Copies of the cell,
-each with its own noise, power up together on one VVDD, a fixed count in
-all.
+s = sqrt(S_w / (2 t_sample)). The sequence drives a current g_m v_n between
+the device's drain and source, g_m being the device's present drain
+current times its g_m / I_D where the cell parts (read by a 1 mV gate step
+at the switching point), so the noise sits in the channel and reaches no
+node through the gate capacitance. Its density goes as the square of the
+device's current: it equals the device's own where the cell parts and lies
+below it before, so the check tests the model near the parting point and
+not the noise that the devices add before it. With --gate the sequence
+sits in series with the gate instead, which also drives its changes
+through the gate capacitance into the cell's nodes. The cell is offset 1
+and 2 sigma past its flip point, sigma being the model's with the white
+density alone. Copies of the cell, each with its own noise, power up
+together on one VVDD, a fixed count in all.
 
     python3 tools/noise_check.py [--repeats 300] [--jobs 4] [--seed 1] [--codes 0,15] [--sigmas 1,2]
                                  [--sample-share 0.1] [--gate]

@@ -591,14 +591,14 @@ took 46.9 minutes (2,815 s; rows 2,473 s, faults 327 s), peaked at 18.71 GB
 at minute 34.6, ended SIGNOFF PASS on both configurations with 233 tests
 passed, and read every figure of the table above again. CI's run on a clean
 clone of 0238b7d, whose decks and code are those of 2f0fc54 (it changes
-documents and a tool's description only), took 118.8 minutes (7,126 s;
-rows 6,334 s, faults 747 s), twice the 60-minute budget, because the same
-decks ran about 1.8 to 2.6 times slower on the machine that day: the evaluate run
+documents and a tool's description only), took 118.8 minutes (7,126 s; rows
+6,334 s, faults 747 s), twice the 60-minute budget, because the same decks
+ran about 1.8 to 2.6 times slower on the machine that day: the evaluate run
 at tt, sample 1, took 16.3 minutes (ngspice's 977 s) against 7.0 to 8.7, the
-power-down bench's mapped sequencer 46.0 minutes (2,760 s) against 17.5, and the ramp deck at tt
-alone (`signoff sim signoff/isaprint.toml ramp --corner tt --samples 2`,
-two runs at once) 2.9 minutes against 1.4 to 1.6 beside six others. It
-peaked at 18.72 GB at minute 57.2, ended SIGNOFF PASS on both
+power-down bench's mapped sequencer 46.0 minutes (2,760 s) against 17.5, and
+the ramp deck at tt alone (`signoff sim signoff/isaprint.toml ramp --corner
+tt --samples 2`, two runs at once) 2.9 minutes against 1.4 to 1.6 beside six
+others. It peaked at 18.72 GB at minute 57.2, ended SIGNOFF PASS on both
 configurations with 233 tests passed, and read every figure of the table
 above again.
 
